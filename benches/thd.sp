@@ -1,0 +1,20 @@
+leeward_core thd: 300 mVpp differential at 50 kHz through 1 kOhm per side
+
+* parameters
+.param code=4 bias_level=1 pre_level=0
+
+* fixture and DUT
+.include core_fixture.inc
+
+* sources
+vcm cm 0 0.9
+vsp sp cm sin(0 75m 50k)
+vsn sn cm sin(0 -75m 50k)
+
+* control
+.control
+tran 5n 60u 0 5n
+let vout = v(outp) - v(outn)
+wrdata thd.txt vout
+.endc
+.end

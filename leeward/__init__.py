@@ -1,0 +1,1 @@
+"""leeward-gm benches, measurements and model."""

@@ -1,0 +1,155 @@
+"""Measurements on simulated records: tones, THD, settling, noise, corner frequency, trim code."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A record that cannot give the figure asked for."""
+
+
+def _checked(x, y):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise MeasureError("record has mismatched or too few points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("record holds a value that is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("record axis is not strictly increasing")
+    return x, y
+
+
+def tone_amplitudes(t, y, start, frequency, periods, harmonics, points=4096):
+    """Peak amplitude of each harmonic k*frequency (k in harmonics) over a coherent window.
+
+    The window holds exactly `periods` periods of `frequency` from `start`. The record is
+    resampled uniformly across it, so simulator time steps need not be even.
+    """
+    t, y = _checked(t, y)
+    length = periods / frequency
+    if start < t[0] or start + length > t[-1] * (1 + 1e-12):
+        raise MeasureError("coherent window %.6g..%.6g s lies outside the record" % (start, start + length))
+    grid = start + np.arange(points) * (length / points)
+    samples = np.interp(grid, t, y)
+    samples = samples - samples.mean()
+    phase = 2j * np.pi * np.arange(points) / points
+    amplitudes = []
+    for k in harmonics:
+        cycles = k * periods
+        if cycles >= points / 2:
+            raise MeasureError("harmonic %d lies above half the resampling rate" % k)
+        amplitudes.append(2.0 * abs(np.sum(samples * np.exp(-phase * cycles))) / points)
+    return amplitudes
+
+
+def thd_dbc(t, y, start, frequency, periods, highest=9):
+    """THD in dBc from the harmonics 2..highest of a coherent window."""
+    amplitudes = tone_amplitudes(t, y, start, frequency, periods, range(1, highest + 1))
+    fundamental = amplitudes[0]
+    if fundamental <= 0:
+        raise MeasureError("no fundamental in the window")
+    distortion = math.sqrt(sum(a * a for a in amplitudes[1:]))
+    if distortion == 0:
+        raise MeasureError("no distortion at all, which no circuit gives")
+    return 20 * math.log10(distortion / fundamental)
+
+
+def settling_time(t, y, edge, band=0.01, final_from=None):
+    """Time from `edge` until y stays within band*|final| of its final value.
+
+    The final value is the mean of the record after `final_from` (default: its last tenth).
+    """
+    t, y = _checked(t, y)
+    if not t[0] <= edge < t[-1]:
+        raise MeasureError("edge lies outside the record")
+    if final_from is None:
+        final_from = t[-1] - 0.1 * (t[-1] - edge)
+    tail = y[t >= final_from]
+    if tail.size < 2:
+        raise MeasureError("too few points to find the final value")
+    final = float(np.mean(tail))
+    limit = band * abs(final)
+    if limit == 0:
+        raise MeasureError("final value is zero, so a relative band has no width")
+    after = t >= edge
+    outside = np.abs(y - final) > limit
+    if np.any(np.abs(tail - final) > limit):
+        raise MeasureError("record has not settled by its end")
+    index = np.nonzero(after & outside)[0]
+    if index.size == 0:
+        return 0.0, final
+    last = index[-1]
+    # interpolate the last exit from the band
+    y0, y1 = y[last] - final, y[last + 1] - final
+    target = math.copysign(limit, y0)
+    fraction = (y0 - target) / (y0 - y1) if y0 != y1 else 0.0
+    crossing = t[last] + fraction * (t[last + 1] - t[last])
+    return crossing - edge, final
+
+
+def integrated_noise(frequency, density, low, high):
+    """RMS value of a noise density (V/sqrt(Hz)) integrated from low to high."""
+    f, s = _checked(frequency, density)
+    if low < f[0] * (1 - 1e-9) or high > f[-1] * (1 + 1e-9) or low >= high:
+        raise MeasureError("noise record does not span %.6g..%.6g Hz" % (low, high))
+    if np.any(s < 0):
+        raise MeasureError("negative noise density")
+    # power-law segments between points, integrated exactly
+    grid = np.unique(np.concatenate(([low, high], f[(f > low) & (f < high)])))
+    power = np.exp(np.interp(np.log(grid), np.log(f), np.log(np.maximum(s, 1e-300) ** 2)))
+    total = 0.0
+    for f0, f1, p0, p1 in zip(grid[:-1], grid[1:], power[:-1], power[1:]):
+        ratio = f1 / f0
+        slope = math.log(p1 / p0) / math.log(ratio) + 1
+        if abs(slope) < 1e-9:
+            total += p0 * f0 * math.log(ratio)
+        else:
+            total += p0 * f0 * (ratio ** slope - 1) / slope
+    return math.sqrt(total)
+
+
+def corner_frequency(frequency, gain, drop_db=3.0103):
+    """First frequency where |gain| falls drop_db below its value at the lowest frequency."""
+    f, g = _checked(frequency, gain)
+    magnitude = 20 * np.log10(np.maximum(np.abs(g), 1e-300))
+    level = magnitude[0] - drop_db
+    below = np.nonzero(magnitude < level)[0]
+    if below.size == 0:
+        raise MeasureError("gain never falls %.2f dB in the record" % drop_db)
+    i = below[0]
+    if i == 0:
+        raise MeasureError("gain starts below its own reference")
+    m0, m1 = magnitude[i - 1], magnitude[i]
+    fraction = (m0 - level) / (m0 - m1)
+    return float(math.exp(math.log(f[i - 1]) + fraction * (math.log(f[i]) - math.log(f[i - 1]))))
+
+
+def best_code(corner_by_code, target):
+    """Trim code whose corner frequency lies nearest the target; ties go to the lower code."""
+    if not corner_by_code:
+        raise MeasureError("no trim code was measured")
+    for code, value in corner_by_code.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise MeasureError("code %s has no usable corner frequency" % code)
+    return min(sorted(corner_by_code), key=lambda code: abs(corner_by_code[code] - target))
+
+
+def read_columns(path, columns):
+    """Numeric columns of an ngspice wrdata file, as a 2-D array (one row per point)."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != columns:
+                raise MeasureError("%s:%d has %d fields, %d expected" % (path, number, len(fields), columns))
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError("%s:%d is not numeric" % (path, number)) from None
+    if len(rows) < 2:
+        raise MeasureError("%s holds fewer than two points" % path)
+    return np.array(rows)

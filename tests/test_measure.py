@@ -1,0 +1,161 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from leeward import measure
+from leeward.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def uneven_time(stop, points, seed=3):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, points)
+    return np.concatenate(([0.0], np.cumsum(steps) / steps.sum() * stop))
+
+
+# tones and THD
+
+def test_thd_of_known_harmonics():
+    f = 50e3
+    t = uneven_time(60e-6, 30000)
+    y = 0.15 * np.sin(2 * np.pi * f * t) + 1.5e-3 * np.sin(2 * np.pi * 3 * f * t + 0.4) \
+        + 0.5e-3 * np.cos(2 * np.pi * 2 * f * t)
+    expected = 20 * math.log10(math.hypot(1.5e-3, 0.5e-3) / 0.15)
+    assert measure.thd_dbc(t, y, 20e-6, f, 2) == pytest.approx(expected, abs=0.1)
+
+
+def test_thd_halved_distortion_moves_six_db():
+    f = 50e3
+    t = np.linspace(0, 60e-6, 20001)
+    strong = np.sin(2 * np.pi * f * t) + 0.02 * np.sin(6 * np.pi * f * t)
+    weak = np.sin(2 * np.pi * f * t) + 0.01 * np.sin(6 * np.pi * f * t)
+    difference = measure.thd_dbc(t, strong, 20e-6, f, 2) - measure.thd_dbc(t, weak, 20e-6, f, 2)
+    assert difference == pytest.approx(6.02, abs=0.05)
+
+
+def test_tone_amplitudes_separate_passband_and_ripple():
+    t = np.linspace(0, 80e-6, 80001)
+    y = 0.1 * np.sin(2 * np.pi * 25e3 * t) + 0.002 * np.sin(2 * np.pi * 2.5e6 * t)
+    low, = measure.tone_amplitudes(t, y, 40e-6, 25e3, 1, [1], points=8192)
+    high, = measure.tone_amplitudes(t, y, 40e-6, 25e3, 1, [100], points=8192)
+    assert low == pytest.approx(0.1, rel=1e-3)
+    assert high == pytest.approx(0.002, rel=1e-2)
+
+
+def test_window_outside_record_fails():
+    t = np.linspace(0, 30e-6, 1001)
+    with pytest.raises(MeasureError):
+        measure.thd_dbc(t, np.sin(2 * np.pi * 50e3 * t), 20e-6, 50e3, 2)
+
+
+def test_pure_tone_without_distortion_fails():
+    t = np.linspace(0, 40e-6, 4001)
+    with pytest.raises(MeasureError):
+        measure.thd_dbc(t, np.zeros_like(t), 0, 50e3, 2)
+
+
+# settling
+
+def test_settling_of_known_exponential():
+    t = np.linspace(0, 20e-6, 20001)
+    edge, tau = 2e-6, 1e-6
+    y = np.where(t < edge, 0.0, 0.1 * (1 - np.exp(-(t - edge) / tau)))
+    settle, final = measure.settling_time(t, y, edge)
+    assert final == pytest.approx(0.1, rel=1e-4)
+    assert settle == pytest.approx(tau * math.log(100), rel=0.01)
+
+
+def test_settling_of_negative_step_and_late_edge():
+    t = np.linspace(0, 20e-6, 20001)
+    edge, tau = 5e-6, 0.5e-6
+    y = np.where(t < edge, 0.0, -0.1 * (1 - np.exp(-(t - edge) / tau)))
+    settle, final = measure.settling_time(t, y, edge)
+    assert final == pytest.approx(-0.1, rel=1e-4)
+    assert settle == pytest.approx(tau * math.log(100), rel=0.01)
+
+
+def test_unsettled_record_fails():
+    t = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(MeasureError):
+        measure.settling_time(t, 0.1 * np.sin(2 * np.pi * 1e6 * t) + 0.1, 1e-6)
+
+
+# noise
+
+def test_white_noise_integrates_to_known_rms():
+    f = np.logspace(3, 6, 61)
+    density = np.full_like(f, 100e-9)
+    rms = measure.integrated_noise(f, density, 1e3, 1e6)
+    assert rms == pytest.approx(100e-9 * math.sqrt(1e6 - 1e3), rel=1e-6)
+
+
+def test_flicker_noise_integrates_to_known_rms():
+    f = np.logspace(2, 7, 101)
+    density = 1e-6 / np.sqrt(f)
+    rms = measure.integrated_noise(f, density, 1e3, 1e6)
+    assert rms == pytest.approx(1e-6 * math.sqrt(math.log(1e3)), rel=1e-6)
+
+
+def test_noise_record_short_of_band_fails():
+    f = np.logspace(3, 5, 21)
+    with pytest.raises(MeasureError):
+        measure.integrated_noise(f, np.ones_like(f), 1e3, 1e6)
+
+
+# corner frequency and best code
+
+def butterworth(f, fc):
+    s = 1j * f / fc
+    return 1 / (s * s + math.sqrt(2) * s + 1)
+
+
+def test_corner_of_butterworth():
+    f = np.logspace(3, 7, 401)
+    assert measure.corner_frequency(f, butterworth(f, 250e3)) == pytest.approx(250e3, rel=2e-3)
+
+
+def test_corner_with_gain_offset():
+    f = np.logspace(3, 7, 401)
+    assert measure.corner_frequency(f, 0.5 * butterworth(f, 180e3)) == pytest.approx(180e3, rel=2e-3)
+
+
+def test_corner_without_rolloff_fails():
+    f = np.logspace(3, 5, 41)
+    with pytest.raises(MeasureError):
+        measure.corner_frequency(f, np.ones_like(f))
+
+
+def test_best_code_in_both_orders():
+    assert measure.best_code({0: 200e3, 1: 230e3, 2: 262e3, 3: 300e3}, 250e3) == 2
+    assert measure.best_code({0: 300e3, 1: 262e3, 2: 230e3, 3: 200e3}, 250e3) == 1
+
+
+def test_best_code_tie_takes_lower_code():
+    assert measure.best_code({5: 260e3, 4: 240e3}, 250e3) == 4
+
+
+def test_best_code_with_failed_code_fails():
+    with pytest.raises(MeasureError):
+        measure.best_code({0: 240e3, 1: float("nan")}, 250e3)
+    with pytest.raises(MeasureError):
+        measure.best_code({}, 250e3)
+
+
+# wrdata files
+
+def test_read_columns_of_case():
+    data = measure.read_columns(CASES / "wrdata_ac_two_points.txt", 3)
+    assert data.shape == (2, 3)
+    assert data[1, 0] == pytest.approx(2e3)
+
+
+def test_garbled_wrdata_fails():
+    with pytest.raises(MeasureError):
+        measure.read_columns(CASES / "wrdata_garbled.txt", 3)
+
+
+def test_missing_wrdata_fails():
+    with pytest.raises(OSError):
+        measure.read_columns(CASES / "no_such_file.txt", 3)
