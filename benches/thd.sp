@@ -1,7 +1,8 @@
 leeward_core thd: 300 mVpp differential at 50 kHz through 1 kOhm per side
 
 * parameters
-.param code=4 bias_level=1 pre_level=0
+.param code=4
+.param bias_level=1 pre_level=0
 
 * fixture and DUT
 .include core_fixture.inc

@@ -1,7 +1,8 @@
 leeward_core trim: differential AC response at one trim code
 
 * parameters
-.param code=4 bias_level=1 pre_level=0
+.param code=4
+.param bias_level=1 pre_level=0
 
 * fixture and DUT
 .include core_fixture.inc

@@ -98,7 +98,7 @@ def integrated_noise(frequency, density, low, high):
         raise MeasureError("negative noise density")
     # power-law segments between points, integrated exactly
     grid = np.unique(np.concatenate(([low, high], f[(f > low) & (f < high)])))
-    power = np.exp(np.interp(np.log(grid), np.log(f), np.log(np.maximum(s, 1e-300) ** 2)))
+    power = np.exp(np.interp(np.log(grid), np.log(f), np.log(np.maximum(s, 1e-150) ** 2)))
     total = 0.0
     for f0, f1, p0, p1 in zip(grid[:-1], grid[1:], power[:-1], power[1:]):
         ratio = f1 / f0
@@ -136,6 +136,25 @@ def best_code(corner_by_code, target):
     return min(sorted(corner_by_code), key=lambda code: abs(corner_by_code[code] - target))
 
 
+def mean_over(t, y, start, stop):
+    """Time average of y over [start, stop], exact for a piecewise-linear record."""
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise MeasureError("window %.4g..%.4g s lies outside the record" % (start, stop))
+    inside = (t > start) & (t < stop)
+    tt = np.concatenate(([start], t[inside], [stop]))
+    yy = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    return float(np.trapezoid(yy, tt) / (stop - start))
+
+
+def first_rise(t, y, level, after):
+    """First time after `after` at which y rises through level."""
+    index = np.nonzero((t[1:] > after) & (y[:-1] < level) & (y[1:] >= level))[0]
+    if index.size == 0:
+        raise MeasureError("no rising edge through %.3g after %.4g s" % (level, after))
+    i = index[0]
+    return float(t[i] + (level - y[i]) / (y[i + 1] - y[i]) * (t[i + 1] - t[i]))
+
+
 def read_columns(path, columns):
     """Numeric columns of an ngspice wrdata file, as a 2-D array (one row per point)."""
     rows = []
@@ -153,3 +172,43 @@ def read_columns(path, columns):
     if len(rows) < 2:
         raise MeasureError("%s holds fewer than two points" % path)
     return np.array(rows)
+
+
+def read_ascii_raw(path):
+    """Vectors of a real ngspice ASCII rawfile (one plot), by name."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise MeasureError("cannot read %s: %s" % (path, error)) from None
+    fields = {}
+    index = 0
+    while index < len(lines) and lines[index].strip() != "Variables:":
+        key, _, value = lines[index].partition(":")
+        fields[key.strip()] = value.strip()
+        index += 1
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError("%s has no variable or point count" % path) from None
+    if "complex" in fields.get("Flags", ""):
+        raise MeasureError("%s holds complex data" % path)
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        parts = line.split()
+        if len(parts) < 3 or parts[0] != str(len(names)):
+            raise MeasureError("%s: bad variable line %r" % (path, line))
+        names.append(parts[1])
+    values_at = index + 1 + count
+    if len(names) != count or values_at >= len(lines) or lines[values_at].strip() != "Values:":
+        raise MeasureError("%s: variable list is short or has no values" % path)
+    numbers = " ".join(lines[values_at + 1:]).split()
+    if len(numbers) != points * (count + 1):
+        raise MeasureError("%s holds %d numbers, %d expected" % (path, len(numbers), points * (count + 1)))
+    try:
+        table = np.array(numbers, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise MeasureError("%s holds a value that is not numeric" % path) from None
+    if np.any(table[:, 0] != np.arange(points)):
+        raise MeasureError("%s: points are not numbered in order" % path)
+    return {name: table[:, column + 1] for column, name in enumerate(names)}

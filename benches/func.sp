@@ -1,0 +1,26 @@
+leeward_gm func: wake-up, then a 25 kHz tone and a 2.5 MHz ripple tone
+
+* parameters
+.param code=4
+.param en_at=1u
+
+* fixture and DUT
+.include macro_fixture.inc
+
+* sources
+* 200 mVpp at 25 kHz and 100 mVpp at 2.5 MHz, differential
+vcm cm 0 0.9
+vsp sp tonep sin(0 50m 25k)
+vtonep tonep cm sin(0 25m 2.5meg)
+vsn sn tonen sin(0 -50m 25k)
+vtonen tonen cm sin(0 -25m 2.5meg)
+
+* control
+.control
+save v(outp) v(outn) v(sp) v(sn) v(ready)
+tran 5n 54u 0 5n
+let vout = v(outp) - v(outn)
+let vin = v(sp) - v(sn)
+wrdata func.txt vout vin v(ready)
+.endc
+.end

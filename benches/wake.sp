@@ -1,0 +1,23 @@
+leeward_gm wake: powered down with the clock running, then en rises with 100 mV in
+
+* parameters
+.param code=4
+.param en_at=5u
+
+* fixture and DUT
+.include macro_fixture.inc
+
+* sources
+vcm cm 0 0.9
+vsp sp cm 50m
+vsn sn cm -50m
+
+* control
+.control
+save v(outp) v(outn) v(ready) i(vdd)
+tran 2n 19u 0 2n
+let vout = v(outp) - v(outn)
+let idd = -i(vdd)
+wrdata wake.txt vout idd v(ready)
+.endc
+.end

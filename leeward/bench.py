@@ -1,0 +1,194 @@
+"""Command benches that search the trim code: trim, thd and wake.
+
+Run from the project root by the sign-off tool, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR. Each bench prints its figures as `name = value` lines and nothing else with '='.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from leeward import measure
+from leeward.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+
+TARGET_HZ = 250e3
+MID_CODE = 4
+CODES = range(8)
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+CODE_PARAM = re.compile(r"^\.param\s+code\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
+ERROR = re.compile(r"^(error|.*\berror:|.*timestep too small|.*singular matrix|.*no convergence)", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    """A simulation that did not run to its end."""
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by the sign-off tool: %s unset" % ", ".join(missing))
+    header, netlist, folder = (Path(os.environ[name]) for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError("%s does not exist" % path)
+    folder.mkdir(parents=True, exist_ok=True)
+    return header, netlist, folder
+
+
+def expand(path, seen=()):
+    """Text of a deck or include file with every relative .include inlined."""
+    path = path.resolve()
+    if path in seen:
+        raise BenchError("%s includes itself" % path)
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            target = Path(match.group(1))
+            if not target.is_absolute():
+                target = path.parent / target
+            if not target.is_file():
+                raise BenchError("%s includes %s, which does not exist" % (path, target))
+            lines.append("* from %s" % target.name)
+            lines.extend(expand(target, seen + (path,)).splitlines())
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def compose(template, code, header, netlist):
+    """Deck for one code: the template's title, the corner header and cells, then its body."""
+    text = expand(BENCHES / template)
+    title, body = text.split("\n", 1)
+    if len(CODE_PARAM.findall(body)) != 1:
+        raise BenchError("%s must set the trim code once, on a line of its own" % template)
+    body = CODE_PARAM.sub(".param code=%d" % code, body)
+    return "%s\n.include %s\n.include %s\n%s" % (title, header, netlist, body)
+
+
+def simulate(deck, folder, name):
+    """Run one ngspice deck in its own folder and return that folder."""
+    run = folder / name
+    run.mkdir(parents=True, exist_ok=True)
+    (run / ".spiceinit").write_text(SPICEINIT)
+    (run / "deck.sp").write_text(deck)
+    with open(run / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    text = (run / "ngspice.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if ERROR.match(line.strip())]
+    if result.returncode != 0 or errors:
+        raise BenchError("ngspice failed in %s (exit %d): %s" % (run, result.returncode, "; ".join(errors[:3])))
+    return run
+
+
+def record(run, name, columns, stop=None):
+    """Columns of a wrdata file, checked to reach the end of the analysis."""
+    path = run / name
+    if not path.is_file():
+        raise BenchError("%s was not written" % path)
+    data = measure.read_columns(path, columns)
+    if stop is not None and data[-1, 0] < stop * (1 - 1e-6):
+        raise BenchError("%s ends at %.4g s, before %.4g s" % (path, data[-1, 0], stop))
+    return data
+
+
+def corner_by_code(header, netlist, folder):
+    """Corner frequency at each trim code, from the trim deck's AC response."""
+    result = {}
+    for code in CODES:
+        run = simulate(compose("trim.sp", code, header, netlist), folder, "trim_code%d" % code)
+        data = record(run, "ac.txt", 3)
+        result[code] = measure.corner_frequency(data[:, 0], data[:, 1] + 1j * data[:, 2])
+    return result
+
+
+def report(figures):
+    for name, value in figures:
+        print("%s = %.6g" % (name, value))
+
+
+def trim(header, netlist, folder):
+    corners = corner_by_code(header, netlist, folder)
+    code = measure.best_code(corners, TARGET_HZ)
+    for each in CODES:
+        print("code %d: corner %.2f kHz" % (each, corners[each] / 1e3))
+    report([("fc_trimmed_khz", corners[code] / 1e3), ("fc_untrimmed_khz", corners[MID_CODE] / 1e3), ("code", code)])
+
+
+THD_FREQUENCY = 50e3
+THD_STOP = 60e-6
+
+
+def thd(header, netlist, folder):
+    code = measure.best_code(corner_by_code(header, netlist, folder), TARGET_HZ)
+    run = simulate(compose("thd.sp", code, header, netlist), folder, "thd")
+    data = record(run, "thd.txt", 2, stop=THD_STOP)
+
+    # last two periods, after the filter has settled from its start
+    start = THD_STOP - 2 / THD_FREQUENCY
+    value = measure.thd_dbc(data[:, 0], data[:, 1], start, THD_FREQUENCY, 2)
+    report([("thd_dbc", value), ("code", code)])
+
+
+EN_AT = 5e-6
+WAKE_STOP = 19e-6
+CLOCK_PERIOD = 100e-9
+
+
+def wake(header, netlist, folder, vdd):
+    code = measure.best_code(corner_by_code(header, netlist, folder), TARGET_HZ)
+    run = simulate(compose("wake.sp", code, header, netlist), folder, "wake")
+    data = record(run, "wake.txt", 6, stop=WAKE_STOP)
+    t, vout, idd, ready = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+
+    # powered down: 20 whole clock periods ending before the edge
+    idd_off = measure.mean_over(t, idd, EN_AT - 20.5 * CLOCK_PERIOD, EN_AT - 0.5 * CLOCK_PERIOD)
+
+    ready_at = measure.first_rise(t, ready, vdd / 2, EN_AT)
+    if np.any(ready[t > ready_at + 50e-9] < vdd / 2):
+        raise MeasureError("ready fell again after it rose")
+    settle, _ = measure.settling_time(t, vout, EN_AT, band=0.01, final_from=WAKE_STOP - 2e-6)
+
+    # active: 10 clock periods, well after ready
+    idd_active = measure.mean_over(t, idd, WAKE_STOP - 1.5e-6, WAKE_STOP - 0.5e-6)
+    report([("settle_us", settle * 1e6), ("ready_us", (ready_at - EN_AT) * 1e6),
+            ("idd_off_ua", idd_off * 1e6), ("idd_active_ua", idd_active * 1e6), ("code", code)])
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("trim", "thd", "wake"):
+        print("usage: python3 -m leeward.bench trim|thd|wake", file=sys.stderr)
+        return 2
+    try:
+        header, netlist, folder = environment()
+        if argv[1] == "trim":
+            trim(header, netlist, folder)
+        elif argv[1] == "thd":
+            thd(header, netlist, folder)
+        else:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            wake(header, netlist, folder, vdd)
+    except (BenchError, MeasureError, KeyError, ValueError) as error:
+        print("bench failed: %s" % error, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

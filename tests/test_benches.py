@@ -1,0 +1,139 @@
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from leeward import bench, measure, post
+from leeward.measure import MeasureError
+
+from test_measure import CASES, uneven_time
+
+
+# run-folder figures
+
+def test_noise_of_two_white_devices(tmp_path, capsys):
+    shutil.copy(CASES / "noise_two_devices.raw", tmp_path / "noise.raw")
+    post.noise(tmp_path)
+    lines = capsys.readouterr().out.splitlines()
+    expected = math.hypot(100e-9, 50e-9) * math.sqrt(1e6 - 1e3) * 1e6
+    assert lines[-1].startswith("noise_uvrms = ")
+    assert float(lines[-1].split("=")[1]) == pytest.approx(expected, rel=1e-4)
+    assert [line.split()[-1] for line in lines[:-1]] == ["m.xa", "rb"]
+    assert float(lines[0].split()[1]) == pytest.approx(0.1 * math.sqrt(999e3), rel=1e-3)
+
+
+def test_noise_contributors_sorted_in_other_order(tmp_path, capsys):
+    text = (CASES / "noise_two_devices.raw").read_text()
+    text = text.replace("\tonoise_rb\t", "\tonoise_rx\t").replace("\tonoise.m.xa\t", "\tonoise_rb\t")
+    text = text.replace("\tonoise_rx\t", "\tonoise.m.xa\t")
+    (tmp_path / "noise.raw").write_text(text)
+    post.noise(tmp_path)
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split()[-1] for line in lines[:-1]] == ["rb", "m.xa"]
+
+
+def test_short_noise_raw_fails(tmp_path):
+    shutil.copy(CASES / "noise_short.raw", tmp_path / "noise.raw")
+    with pytest.raises(MeasureError):
+        post.noise(tmp_path)
+
+
+def test_missing_noise_raw_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.noise(tmp_path)
+
+
+def write_func(folder, gain, ripple_gain, ready_at):
+    t = uneven_time(54e-6, 60000)
+    tone = 0.1 * np.sin(2 * np.pi * 25e3 * t)
+    ripple = 0.05 * np.sin(2 * np.pi * 2.5e6 * t)
+    vin = tone + ripple
+    vout = gain * tone + ripple_gain * ripple
+    ready = np.where(t > ready_at, 1.8, 0.0)
+    np.savetxt(folder / "func.txt", np.column_stack([t, vout, t, vin, t, ready]))
+
+
+def test_func_of_known_filter(tmp_path, capsys):
+    write_func(tmp_path, 0.9, 0.009, 10e-6)
+    post.func(tmp_path, 1.8)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["gain_db"]) == pytest.approx(20 * math.log10(0.9), abs=0.01)
+    assert float(figures["reject_db"]) == pytest.approx(40.0, abs=0.05)
+
+
+def test_func_ripple_louder_than_tone(tmp_path, capsys):
+    write_func(tmp_path, 0.5, 1.0, 10e-6)
+    post.func(tmp_path, 1.8)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["gain_db"]) == pytest.approx(-6.02, abs=0.01)
+    assert float(figures["reject_db"]) == pytest.approx(-6.02, abs=0.05)
+
+
+def test_func_without_ready_fails(tmp_path):
+    write_func(tmp_path, 0.9, 0.009, 60e-6)
+    with pytest.raises(MeasureError):
+        post.func(tmp_path, 1.8)
+
+
+def test_func_with_late_ready_fails(tmp_path):
+    write_func(tmp_path, 0.9, 0.009, 12.5e-6)
+    with pytest.raises(MeasureError):
+        post.func(tmp_path, 1.8)
+
+
+# window averages and edges
+
+def test_mean_over_whole_clock_periods():
+    t = uneven_time(2e-6, 5000)
+    y = 1e-6 + 5e-6 * np.sin(2 * np.pi * 10e6 * t)
+    assert measure.mean_over(t, y, 0.1e-6, 1.1e-6) == pytest.approx(1e-6, rel=2e-3)
+
+
+def test_mean_over_step_is_weighted_by_time():
+    t = np.array([0.0, 1.0, 1.0 + 1e-9, 4.0])
+    y = np.array([2.0, 2.0, 6.0, 6.0])
+    assert measure.mean_over(t, y, 0.0, 4.0) == pytest.approx(5.0, rel=1e-6)
+
+
+def test_mean_over_outside_record_fails():
+    with pytest.raises(MeasureError):
+        measure.mean_over(np.array([0.0, 1.0]), np.array([1.0, 1.0]), 0.5, 1.5)
+
+
+def test_first_rise_skips_falling_edge_and_earlier_rise():
+    t = np.linspace(0, 10, 1001)
+    y = np.where((t > 2) & (t < 4), 1.0, 0.0) + np.where(t > 7.05, 1.0, 0.0)
+    assert measure.first_rise(t, y, 0.5, 1.0) == pytest.approx(2.005, abs=0.01)
+    assert measure.first_rise(t, y, 0.5, 3.0) == pytest.approx(7.055, abs=0.01)
+
+
+def test_first_rise_without_edge_fails():
+    t = np.linspace(0, 10, 101)
+    with pytest.raises(MeasureError):
+        measure.first_rise(t, 1.0 - t / 10, 0.5, 0.0)
+
+
+# deck composition
+
+def test_compose_sets_code_and_inlines_fixture(tmp_path):
+    deck = bench.compose("trim.sp", 6, tmp_path / "header.spice", tmp_path / "cells.spice")
+    lines = deck.splitlines()
+    assert lines[0].startswith("leeward_core trim")
+    assert lines[1] == ".include %s" % (tmp_path / "header.spice")
+    assert ".param code=6" in lines and ".param code=4" not in lines
+    assert "xdut inp inn outp outn iref trim0 trim1 trim2 bias_en pre vdd 0 leeward_core" in lines
+    assert not any(line.startswith(".include ../") or line == ".include supply_fixture.inc" for line in lines)
+
+
+def test_environment_without_tool_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.environment()
+
+
+def test_missing_include_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\n.include nothing_here.inc\n")
+    with pytest.raises(bench.BenchError):
+        bench.expand(tmp_path / "deck.sp")
