@@ -1,0 +1,36 @@
+# leeward-gm build and test
+
+CELLS := eltp cmfb gm_cell bias precharge
+SPICE := $(CELLS:%=build/spice/%.spice) build/spice/wake_seq.spice
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all test clean
+.DELETE_ON_ERROR:
+
+all: $(SPICE)
+
+# Leaf cells
+# xschem can exit 0 after a failed netlist, so the result is checked for its subcircuit.
+build/spice/%.spice: cells/%.sch $(wildcard cells/*.sym) xschemrc
+	@mkdir -p build/spice $(HOME)/.xschem
+	$(XSCHEM) -o build/spice -N $*.spice $< > build/spice/$*.log 2>&1
+	grep -qi '^\.subckt $* ' $@
+
+# Sequencer
+build/wake_seq/wake_seq.v: rtl/wake_seq.sv scripts/synth_wake_seq.tcl
+	@mkdir -p build/wake_seq
+	TMPDIR=/tmp yosys -q -l build/wake_seq/yosys.log -c scripts/synth_wake_seq.tcl
+
+build/spice/wake_seq.spice: build/wake_seq/wake_seq.v scripts/gates_to_spice.py
+	@mkdir -p build/spice
+	python3 scripts/gates_to_spice.py $< $@
+
+test: all
+	python3 -m pytest -q tests
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	cat signoff/pending
+
+clean:
+	rm -rf build
