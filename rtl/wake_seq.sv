@@ -99,10 +99,27 @@ module wake_seq_always_on (
 
   // Output isolation
   // The core rail floats while awake is low, so every core output enters a
-  // gate whose other input is awake.
+  // gate whose other input is awake. The gates are kit cells of our choice,
+  // because a floating input must reach only a NAND stack, where awake low
+  // cuts the path to ground, and never an inverter that mapping could pick.
   assign bias_en = awake;
-  assign pre     = ~(awake & core_settle);
-  assign ready   = awake & core_ready;
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__nand2_1 pre_isolation (
+    .A (awake),
+    .B (core_settle),
+    .Y (pre)
+  );
+
+  sky130_fd_sc_hd__and2_1 ready_isolation (
+    .A (awake),
+    .B (core_ready),
+    .X (ready)
+  );
+`else
+  assign pre   = ~(awake & core_settle);
+  assign ready = awake & core_ready;
+`endif
 
 endmodule
 
@@ -128,13 +145,16 @@ module wake_seq_core (
   state_t     state;
   logic [6:0] count;
 
-  // Count holds the number of edges since BIAS was entered
+  // Count holds the number of edges since BIAS was entered.
+  // reset_n rises just after a clock edge, inside the flops' removal window,
+  // so the increment is gated by reset_n. Every D input then equals its reset
+  // value while the reset is released, and the first edge cannot count early.
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
       count <= '0;
       state <= BIAS;
     end else begin
-      count <= count + 7'd1;
+      count <= count + 7'(reset_n);
       case (state)
         BIAS:    if (count == 7'(SETTLE_CYCLES - 1)) state <= SETTLE;
         SETTLE:  if (count == 7'(READY_CYCLES - 1)) state <= READY;
