@@ -25,7 +25,7 @@ build/wake_seq/wake_seq.v: rtl/wake_seq.sv scripts/synth_wake_seq.tcl
 
 build/spice/wake_seq.spice: build/wake_seq/wake_seq.v scripts/gates_to_spice.py
 	@mkdir -p build/spice
-	python3 scripts/gates_to_spice.py $< $@
+	python3 scripts/gates_to_spice.py $< $@ --cells build/wake_seq/cells.txt
 
 test: all
 	python3 -m pytest -q tests
