@@ -15,6 +15,12 @@ vtonep tonep cm sin(0 25m 2.5meg)
 vsn sn tonen sin(0 -50m 25k)
 vtonen tonen cm sin(0 -25m 2.5meg)
 
+* step control
+* The default chgtol (10 fC) is more than a flop's inner node holds, so 5 ns steps
+* skipped the flops' transitions and the counter miscounted. At 0.1 fC the step
+* control follows them, and the wake-up timing agrees with a 0.1 ns-step run.
+.option chgtol=1e-16
+
 * control
 .control
 save v(outp) v(outn) v(sp) v(sn) v(ready)
