@@ -74,6 +74,8 @@ first states.
 **Switched rail droop.** With a 4/0.5 header and 0.2 pF of decap, vdd_sw dipped to 1.61 V at a
 clock edge in the 0.1 ns-step run. The header is now 8/0.5 with a 20 x 20 um MIM (0.8 pF), and
 the rail stays above 1.62 V at tt when seven counter bits flip together (the 63 to 64 edge).
+The wider header still leaves idd_off at 0.028 uA at ff_hot in the ``wake`` bench, far below
+the 1 uA limit.
 
 Netlisting
 ----------

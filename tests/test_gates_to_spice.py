@@ -53,19 +53,10 @@ def variant(tmp_path, old, new):
     return path
 
 
-@pytest.mark.parametrize("case, message", [
-    ("gates_garbled.v", "line 58: found '.', wanted ')'"),
-    ("gates_unknown_cell.v", "sky130_fd_sc_hd__inv_7 bias.driver: unknown cell"),
-])
-def test_bad_case_files_fail(tmp_path, case, message):
-    out = tmp_path / "wake_seq.spice"
-    run = convert(CASES / case, out)
-    assert run.returncode != 0
-    assert message in run.stderr
-    assert not out.exists()
-
-
 @pytest.mark.parametrize("old, new, message", [
+    ("    .A(high),\n", "    .A(high\n", "line 58: found '.', wanted ')'"),
+    ("sky130_fd_sc_hd__inv_1 \\bias.driver", "sky130_fd_sc_hd__inv_7 \\bias.driver",
+     "sky130_fd_sc_hd__inv_7 bias.driver: unknown cell"),
     (".Y(bias_en)", ".Z(bias_en)", "unknown pin Z"),
     ("    .B(en),\n    .X(ready),", "    .X(ready),", "pin B is unconnected"),
     ("    .reset_n(en),\n", "", "port reset_n is unconnected"),
