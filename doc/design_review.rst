@@ -36,7 +36,8 @@ the design, and the run that covers it. Where that run does not exist yet, the f
      - serious
      - Low-voltage PMOS mirror with its gate level-shifted below its drain, in the ELTP and in
        the CMFB amplifier.
-     - ``thd`` at ss_cold, margin_mv of the ``gm_cell`` bench at ss_cold
+     - ``thd`` at ss_cold, and the ``stack_margin`` row (smallest Vds - Vdsat of the ``gm_cell``
+       bench, at least 50 mV at every corner)
    * - DR-4
      - At ss_cold no overdrive meets both the tail headroom and the linearity budget, and the best
        trim code lowers the tail current further.

@@ -49,7 +49,33 @@ The clock inside the sequencer then stops, so no logic switches while the ADC co
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the `signoff run signoff/leeward_gm.toml` that `make test` runs
+in CI, on the schematic netlists of every block. No layout is drawn yet, and no figure comes
+from a model. Each row shows the worst figure over the corners that the row names (tt at 1.8 V
+and 27 C, ss_cold at 1.71 V and -40 C, ff_hot at 1.89 V and 125 C).
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| THD, 300 mVpp at 50 kHz, at the corner's best trim code | at most -40 dBc | -41.2 dBc | ss_cold | met on the schematic (the extracted core is still to come) |
+| THD stretch goal | at most -50 dBc | -46.5 dBc | tt | missed (stretch, gates nothing) |
+| input-referred offset, sigma of 50 samples | at most 4 mV | 3.41 mV | tt | met |
+| corner frequency at the best trim code | 220 to 280 kHz | 244.8 kHz | ff_hot | met (249.4 kHz at tt, 249.7 kHz at ss_cold) |
+| corner frequency at mid-scale code (untrimmed spread) | reported | 232.8 to 266.6 kHz | ff_hot, ss_cold | reported |
+| output noise, 1 kHz to 1 MHz, estimated from .noise | at most 150 uVrms | 120.0 uVrms | tt at 125 C | met (100.9 uVrms at 27 C) |
+| wake-up, output within 1% after the en edge | at most 10 us | 6.73 us | ff_hot | met on the schematic, sequencer's transistors in the run |
+| supply current, active | at most 300 uA | 149.2 uA | tt | met |
+| supply current, powered down, clock running | at most 1 uA | 0.028 uA | ff_hot | met |
+| passband gain at 25 kHz, whole macro | -1 to 1 dB | -0.12 dB | ss_cold | met (-0.11 dB at tt) |
+| rejection of a 2.5 MHz ripple tone | at least 30 dB | 40.1 dB | ss_cold | met (41.0 dB at tt) |
+| smallest Vds - Vdsat in the ELTP input stack (own row) | at least 50 mV | 89.9 mV | ss_cold | met |
+| common-mode loop phase margin | at least 60 deg | | | no stab bench yet (pending) |
+| bias and common-mode start-up | at most 2 us | | | no start bench yet (pending) |
+| model THD against the extracted filter | within 3 dB | | | no model yet (pending) |
+| sequencer bench, slack and routing | 0 failures, 0 ns, 0 violations | | | no logic bench or flow yet (pending) |
+
+The planted fault, a patch that feeds the second integrator's damping transconductor with the
+output pins in the wrong order, fails the typical passband gain row, so the faults check
+passes.
 
 ## Building and testing
 
@@ -61,7 +87,7 @@ Python 3 with numpy and pytest, and `signoff`, the project's sign-off command.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, which is the one list of what is not met
-or not built yet. A whole `make test` takes about half an hour on 8 cores.
+or not built yet. A whole `make test` took 11 minutes on 8 cores.
 
 ## Layout of the repository
 
