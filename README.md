@@ -17,7 +17,7 @@ Tow-Thomas-style biquad.
                  +------------------------------ leeward_gm ------------------------------+
  inp, inn ------>|  integrator 1 (C1 = 18 pF)            integrator 2 (C2 = 8 pF + load)   |
  (1 kOhm each)   |  gm_cell: ELTP + CMFB  --> node 1 --> gm_cell: ELTP + CMFB --> node 2 --|--> outp, outn
-                 |  eltp (damping, crossed) <-- node 2   eltp (damping, crossed) <-- node 2|    (2 pF each)
+                 |  eltp (feedback, crossed) <-- node 2  eltp (damping, crossed) <-- node 2|    (2 pF each)
                  |  precharge: res_high_po divider, ties both nodes to the input CM        |
  iref 10 uA ---->|  bias: reference mirror, 3-bit tail trim, power-down switches           |
  trim[2:0] ----->|        ^ bias_en, pre                                                   |
