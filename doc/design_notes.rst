@@ -21,7 +21,7 @@ mirror. The shift is made by an lvt source follower instead.
 **Peaking at 4 MHz.** The level-shifted PMOS mirror peaked by 1.4 dB near 4 MHz, which would
 undo part of the ripple rejection. A 1.25 pF MIM from each mirror drain to its gate damps it,
 and the transconductance is now flat within 0.37 dB to 2.5 MHz with 1.3 degrees of excess
-phase at 250 kHz.
+phase at 250 kHz (an AC run of the eltp alone at tt, outside signoff).
 
 **Unequal copies from narrow devices.** Two current copies drawn as single narrow devices gave
 0.81 uA and 0.55 uA where equal currents were wanted, because narrow-width effects differ with
@@ -43,9 +43,9 @@ Bias
 25 pF of tail gates on vbn, against the 2 us start-up row. A boost now helps while vbn is
 low: the DAC current that a 14/7 sink cannot take flows through a 0.5/1 diode, and a 20/1
 device adds 40 times that surplus to vbn. Once vbn nears its final value the sink takes the
-whole current and the boost is off. vbn now settles within 1% in 0.42 to 0.60 us over the three
-corners. A ``start`` bench that shows it from every
-power-down state is still to come.
+whole current and the boost is off. vbn now settles within 1% in 0.42 to 0.60 us over the
+three corners, in a transient run of the bias cell alone, outside signoff. A ``start`` bench
+that shows it from every power-down state is still to come.
 
 Precharge
 ---------
@@ -54,7 +54,8 @@ Precharge
 conduct with their source near 0.9 V and their gate at 1.71 V. Transmission gates with L = 0.5
 were still too slow. The switches are now L = 0.15 transmission gates (lvt nfet 8/0.15 with
 pfet 4/0.15 on the integrator nodes), at most 1.9 kohm at ss_cold, and the nodes settle within
-2 mV in 0.78 us (1.13 us with the ADC load).
+2 mV in 0.78 us (1.13 us with the ADC load), in a transient run of the precharge cell alone,
+outside signoff.
 
 **Mismatch seed ignored.** A ``.option seed`` placed after the header's own ``seed=1`` was
 ignored, so every sample drew the same mismatch. Mismatch runs therefore leave the seed to
@@ -72,8 +73,10 @@ those nodes and steps of 1 to 5 ns cut through the flops' transitions. With
 first states.
 
 **Switched rail droop.** With a 4/0.5 header and 0.2 pF of decap, vdd_sw dipped to 1.61 V at a
-clock edge in the 0.1 ns-step run. The header is now 8/0.5 with a 20 x 20 um MIM (0.8 pF), and
-the rail stays above 1.62 V at tt when seven counter bits flip together (the 63 to 64 edge).
+clock edge in the 0.1 ns-step run over the first seven counts at tt. The header is now 8/0.5
+with a 20 x 20 um MIM (0.8 pF), and the same run dips to 1.72 V. Over the whole count (5 ns
+steps with the tighter chgtol) the lowest point is 1.63 V, when seven counter bits flip
+together at the 63 to 64 edge.
 The wider header still leaves idd_off at 0.028 uA at ff_hot in the ``wake`` bench, far below
 the 1 uA limit.
 

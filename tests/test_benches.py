@@ -1,5 +1,5 @@
 import math
-import shutil
+import sys
 
 import numpy as np
 import pytest
@@ -9,11 +9,14 @@ from leeward.measure import MeasureError
 
 from test_measure import CASES, uneven_time
 
+sys.path.insert(0, str(CASES))
+import make_noise_cases  # noqa: E402
+
 
 # run-folder figures
 
 def test_noise_of_two_white_devices(tmp_path, capsys):
-    shutil.copy(CASES / "noise_two_devices.raw", tmp_path / "noise.raw")
+    (tmp_path / "noise.raw").write_text(make_noise_cases.two_devices())
     post.noise(tmp_path)
     lines = capsys.readouterr().out.splitlines()
     expected = math.hypot(100e-9, 50e-9) * math.sqrt(1e6 - 1e3) * 1e6
@@ -24,7 +27,7 @@ def test_noise_of_two_white_devices(tmp_path, capsys):
 
 
 def test_noise_contributors_sorted_in_other_order(tmp_path, capsys):
-    text = (CASES / "noise_two_devices.raw").read_text()
+    text = make_noise_cases.two_devices()
     text = text.replace("\tonoise_rb\t", "\tonoise_rx\t").replace("\tonoise.m.xa\t", "\tonoise_rb\t")
     text = text.replace("\tonoise_rx\t", "\tonoise.m.xa\t")
     (tmp_path / "noise.raw").write_text(text)
@@ -34,7 +37,7 @@ def test_noise_contributors_sorted_in_other_order(tmp_path, capsys):
 
 
 def test_short_noise_raw_fails(tmp_path):
-    shutil.copy(CASES / "noise_short.raw", tmp_path / "noise.raw")
+    (tmp_path / "noise.raw").write_text(make_noise_cases.cut_short())
     with pytest.raises(MeasureError):
         post.noise(tmp_path)
 
