@@ -8,6 +8,24 @@ common mode collapsed. The trim also spanned only 2.4 times in current, which ca
 250 kHz at every corner. This revision trims by switching whole slices of the transconductor,
 so every slice that is on runs at the same current and overdrive whatever the code.
 
+Topology
+--------
+
+Each ELTP is the balanced-output form of "A new family of highly linear CMOS transconductors
+based on the current tail differential pair" (Section 3). M1 (gate inp) and M2 (gate mid) share
+tail 1, and M3 (gate and drain mid) and M4 (gate inn) share tail 2. A PMOS mirror copies M1's
+branch current into mid, so M3 carries what M1 carries and mid settles at (V1+V2)/2. outp takes
+M4's drain against a PMOS copy of M1's branch. outn takes a PMOS copy of M2's branch against an
+NMOS copy of M1's branch (a PMOS copy into an NMOS diode, then an NMOS copy into outn). Each
+side then carries gm/2 times the differential input. The PMOS mirrors are low-voltage mirrors:
+an lvt source follower biased by a small sink from vbn holds each mirror gate about 0.5 V below
+its drain (M1's and M2's drains), with a MIM from drain to gate that damps the follower. The
+CMFB on each integrator node is a differential-difference amplifier: two lvt pairs compare
+(xp+xn)/2 with (refp+refn)/2 (the input pins), and low-voltage PMOS mirrors and an NMOS mirror
+return 1/4 of the pair current as correction sources and sinks at xp and xn. The integrators and
+the filter are as in the first cut (C1 = 18 pF, C2 = 8 pF plus the load's 1 pF, both
+differential, with 2 pF MIMs from each side of both nodes to vss).
+
 Slices
 ------
 
