@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all test clean
+.PHONY: all test sweep clean
 .DELETE_ON_ERROR:
 
 all: $(SPICE)
@@ -31,6 +31,10 @@ test: all
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	cat signoff/pending
+
+# Trim-code sweep of the thd bench at the five corners, outside CI
+sweep: all
+	python3 scripts/code_sweep.py --out build/sweep
 
 clean:
 	rm -rf build

@@ -16,6 +16,7 @@ vsn sn cm sin(0 -75m 50k)
 .control
 tran 5n 60u 0 5n
 let vout = v(outp) - v(outn)
-wrdata thd.txt vout
+let vcm = (v(outp) + v(outn))/2 - (v(inp) + v(inn))/2
+wrdata thd.txt vout vcm
 .endc
 .end

@@ -135,15 +135,28 @@ THD_FREQUENCY = 50e3
 THD_STOP = 60e-6
 
 
+def forced_code():
+    """Trim code from LEEWARD_CODE, which the code sweep sets; None lets the bench search."""
+    text = os.environ.get("LEEWARD_CODE")
+    if text is None:
+        return None
+    if text not in [str(code) for code in CODES]:
+        raise BenchError("LEEWARD_CODE is %r, not a trim code" % text)
+    return int(text)
+
+
 def thd(header, netlist, folder):
-    code = measure.best_code(corner_by_code(header, netlist, folder), TARGET_HZ)
+    code = forced_code()
+    if code is None:
+        code = measure.best_code(corner_by_code(header, netlist, folder), TARGET_HZ)
     run = simulate(compose("thd.sp", code, header, netlist), folder, "thd")
-    data = record(run, "thd.txt", 2, stop=THD_STOP)
+    data = record(run, "thd.txt", 4, stop=THD_STOP)
 
     # last two periods, after the filter has settled from its start
     start = THD_STOP - 2 / THD_FREQUENCY
     value = measure.thd_dbc(data[:, 0], data[:, 1], start, THD_FREQUENCY, 2)
-    report([("thd_dbc", value), ("code", code)])
+    shift = measure.largest_excursion(data[:, 2], data[:, 3], start, THD_STOP)
+    report([("thd_dbc", value), ("cm_shift_mv", shift * 1e3), ("code", code)])
 
 
 EN_AT = 5e-6

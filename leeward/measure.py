@@ -146,6 +146,16 @@ def mean_over(t, y, start, stop):
     return float(np.trapezoid(yy, tt) / (stop - start))
 
 
+def largest_excursion(t, y, start, stop):
+    """Largest |y| over [start, stop], with the window's ends interpolated."""
+    t, y = _checked(t, y)
+    if start < t[0] or stop > t[-1] * (1 + 1e-12) or stop <= start:
+        raise MeasureError("window %.4g..%.4g s lies outside the record" % (start, stop))
+    inside = (t > start) & (t < stop)
+    ends = np.interp([start, stop], t, y)
+    return float(max(np.max(np.abs(y[inside]), initial=0.0), *np.abs(ends)))
+
+
 def first_rise(t, y, level, after):
     """First time after `after` at which y rises through level."""
     index = np.nonzero((t[1:] > after) & (y[:-1] < level) & (y[1:] >= level))[0]

@@ -140,3 +140,17 @@ def test_missing_include_fails(tmp_path):
     (tmp_path / "deck.sp").write_text("title\n.include nothing_here.inc\n")
     with pytest.raises(bench.BenchError):
         bench.expand(tmp_path / "deck.sp")
+
+
+def test_forced_code_read_from_environment(monkeypatch):
+    monkeypatch.delenv("LEEWARD_CODE", raising=False)
+    assert bench.forced_code() is None
+    monkeypatch.setenv("LEEWARD_CODE", "6")
+    assert bench.forced_code() == 6
+
+
+@pytest.mark.parametrize("text", ["8", "-1", "three", ""])
+def test_forced_code_out_of_range_fails(monkeypatch, text):
+    monkeypatch.setenv("LEEWARD_CODE", text)
+    with pytest.raises(bench.BenchError):
+        bench.forced_code()

@@ -159,3 +159,30 @@ def test_garbled_wrdata_fails():
 def test_missing_wrdata_fails():
     with pytest.raises(OSError):
         measure.read_columns(CASES / "no_such_file.txt", 3)
+
+
+# common-mode excursion
+
+def test_largest_excursion_finds_negative_dip():
+    t = uneven_time(40e-6, 8000)
+    y = 0.02 * np.sin(2 * np.pi * 50e3 * t) - 0.06 * np.exp(-((t - 30e-6) / 1e-6) ** 2)
+    assert measure.largest_excursion(t, y, 20e-6, 40e-6) == pytest.approx(0.06 + 0.02 * abs(np.sin(2 * np.pi * 50e3 * 30e-6)), abs=2e-3)
+
+
+def test_largest_excursion_either_sign_first():
+    t = np.linspace(0, 4, 401)
+    low_then_high = np.where(t < 2, -0.03, 0.05)
+    high_then_low = np.where(t < 2, 0.05, -0.03)
+    assert measure.largest_excursion(t, low_then_high, 0.5, 3.5) == pytest.approx(0.05)
+    assert measure.largest_excursion(t, high_then_low, 0.5, 3.5) == pytest.approx(0.05)
+
+
+def test_largest_excursion_ignores_points_outside_window():
+    t = np.linspace(0, 4, 401)
+    y = np.where(t < 1, 0.5, 0.01)
+    assert measure.largest_excursion(t, y, 2.0, 4.0) == pytest.approx(0.01)
+
+
+def test_largest_excursion_outside_record_fails():
+    with pytest.raises(MeasureError):
+        measure.largest_excursion(np.array([0.0, 1.0]), np.array([0.0, 0.1]), 0.5, 1.5)
