@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all test sweep clean
+.PHONY: all test sweep crossings clean
 .DELETE_ON_ERROR:
 
 all: $(SPICE)
@@ -35,6 +35,10 @@ test: all
 # Trim-code sweep of the thd bench at the five corners, outside CI
 sweep: all
 	python3 scripts/code_sweep.py --out build/sweep
+
+# Shortest bench of each block at the crossings of the specification's ranges, outside CI
+crossings: all
+	python3 scripts/crossings.py --out build/crossings
 
 clean:
 	rm -rf build
