@@ -100,3 +100,126 @@ the design, and the run that covers it. Where that run does not exist yet, the f
        benches feed iref from a PMOS mirror on the measured vdd, so its current counts in
        idd_off.
      - ``wake`` bench, idd_off at ff_hot
+
+Review of the first cut and of the sliced transconductor
+--------------------------------------------------------
+
+The first cut was then run unchanged at the crossings of the specification's ranges, and the
+findings DR-10 to DR-15 moved the plan to its third revision with two more locked corners,
+ss_hot and ff_cold. A reading of that revision's first draft against the kit's model cards gave
+DR-16 to DR-20. The sliced transconductor that answers them (described in the transconductor
+document) was then reviewed before it was simulated, by one reviewer who had only the
+specification and that plan. The reviewer characterised single kit devices in ngspice and worked
+the rest by hand. Its findings are T-1 to T-6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-10
+     - tt at 125 C needs code 7, and the output common mode collapses on every negative
+       half-cycle (THD -6.8 dBc). The 6/6 mirror PMOS runs out of room and the CMFB corrects only
+       about 0.55 uA per side.
+     - serious
+     - Mirror PMOS sized for the top code at ss_hot (T-2), and the CMFB tails sit on the slice
+       lines, so its correction range follows the branch current.
+     - ``thd`` and ``func`` at ss_hot, the code sweep at every corner (design notes), and the
+       crossings table
+   * - DR-11
+     - Code 7 reaches only 204.7 kHz at ss_hot and 210.8 kHz at ff with high passives, and code 0
+       gives 243.5 kHz at ff_cold. The tail current spans 2.4 times against about 3.4 needed.
+     - serious
+     - Trim by switching whole slices (8 fixed, 1, 2 and 4 switched), with the switched slices
+       weighted so that code 0 suits ff_cold and code 7 suits ss_hot.
+     - ``trim`` at the five corners (fc_trimmed), with the best code printed
+   * - DR-12
+     - THD is -36.2 dBc at code 0 at ff and ss at -40 C with low passives, because the overdrive
+       fell with the tail current.
+     - serious
+     - Every slice that is on runs at the unit current, so the overdrive no longer depends on
+       the code.
+     - ``thd`` at ff_cold, the code sweep
+   * - DR-13
+     - At 125 C the NMOS copy devices of the balanced outputs lead the noise.
+     - moderate
+     - Longer copy devices at a moderately higher overdrive, limited by T-3.
+     - ``noise`` at 125 C with its largest contributors
+   * - DR-14
+     - The gm_cell bench ran its tails at a fixed 2.2 uA, never at a corner's trimmed current.
+     - moderate
+     - The gm_cell bench biases the cell through the bias cell from a 10 uA reference and sweeps
+       all eight codes.
+     - ``gm_cell`` bench (stack_margin row and the locked gm_cell_hd3 row)
+   * - DR-15
+     - The leaf schematics were label grids typed out by scripts.
+     - moderate
+     - eltp, cmfb, gm_cell, bias and precharge drawn as circuits in xschem; the scripts are gone.
+     - reading the schematics
+   * - DR-16
+     - Resistor degeneration widens the trim span, because the kit moves R and C together.
+     - serious
+     - Not used. The slices trim Gm without a resistor.
+     - ``trim`` at the five corners
+   * - DR-17
+     - With a current trim the input stack cannot carry the top current at ss_hot.
+     - serious
+     - Slice trim keeps each slice at its own overdrive at the top code.
+     - ``gm_cell`` bench margins at ss_hot
+   * - DR-18
+     - Split half-tails leave saturation at ss_cold on the signal peak.
+     - serious
+     - Not used (no degeneration).
+     - none needed
+   * - DR-19
+     - No degeneration factor meets both the ff_cold linearity target and the noise row.
+     - serious
+     - Slice trim recovers the bottom code's THD without degeneration.
+     - ``thd`` at ff_cold, ``noise`` at 125 C
+   * - DR-20
+     - Offset at ss_cold comes near 4 mV with degeneration.
+     - moderate
+     - Not used (no degeneration). The larger PMOS mirror of T-2 is the main offset term.
+     - ``offset``, 50 samples at tt and ss_cold
+   * - T-1
+     - The tail margin binds at ss_hot, not ss_cold: a tail at the plan's Vdsat limit keeps 17 mV
+       at the ss_hot peak, because the tail's Vdsat roughly doubles from -40 C to 125 C.
+     - serious
+     - Tail units of W/L 6.75 (13.5/2), about 69 mV of Vdsat at ss_hot.
+     - ``gm_cell`` bench stack margin at ss_hot
+   * - T-2
+     - The planned PMOS rule checked Vsd - Vsdsat, which always passes. The mirror gate must stay
+       above the follower sink's headroom, and a 6/10 device puts it at 0.001 V at ss_cold.
+     - serious
+     - Mirror PMOS with W/L of about 2.4 or more, gate at least 0.15 V at the top-code peak
+       current at ss_cold and ss_hot; the same rule for the CMFB's mirrors.
+     - ``gm_cell`` bench mirror figures at ss_cold and ss_hot
+   * - T-3
+     - A 2/16 NMOS copy diode puts the PMOS copy that feeds it in triode at ss_hot and code 7.
+     - serious
+     - NMOS copy of W/L 5/16 or wider, and both devices in the headroom checks at ss_hot.
+     - ``gm_cell`` bench stack margin at ss_hot
+   * - T-4
+     - The plan's noise estimate left out the larger PMOS mirror. The estimate is about
+       131 uVrms at 125 C, not 105 to 110 uVrms.
+     - moderate
+     - Budget corrected. The PMOS mirror is kept no larger in gm than T-2 needs.
+     - ``noise`` at 125 C
+   * - T-5
+     - The planned finger gives 3.48 uS, not 3.7 uS, and the corner spread may reach 2.1 times, so
+       ss_hot could land near -11% at code 7.
+     - moderate
+     - Unit sized from a simulated Gm with the real tails, and the switched slices weighted by a
+       factor chosen from the five corners' Gm.
+     - ``trim`` at ss_hot and ff_cold
+   * - T-6
+     - Doubling the CMFB's authority doubles its unity-gain frequency, and a floating load doubles
+       it again on node 2, so a loop centred at 70 deg could fall to 54 deg.
+     - moderate
+     - The CMFB's 70 deg design point is taken at code 7, the fastest corner and the load
+       floating.
+     - ``stab`` at every corner, codes 0, 7 and best, three load cases
