@@ -212,3 +212,83 @@ def read_ascii_raw(path):
     if np.any(table[:, 0] != np.arange(points)):
         raise MeasureError("%s: points are not numbered in order" % path)
     return {name: table[:, column + 1] for column, name in enumerate(names)}
+
+
+def double_injection(gate_voltage, driver_voltage, probe_current, injected_current):
+    """Loop gain from a voltage run and a current run at one break (Middlebrook, computed as Tian does).
+
+    The probe source sits between the driver and the gate side of the break, positive at the gate.
+    The voltage run gives both node voltages with no injected current. The current run injects
+    into the gate side with the probe at 0 V and gives the probe's branch current. The result is
+    the return ratio, positive for negative feedback, whatever loads either side of the break.
+    """
+    arrays = [np.asarray(value, dtype=complex) for value in
+              (gate_voltage, driver_voltage, probe_current, injected_current)]
+    shape = arrays[0].shape
+    if len(shape) != 1 or shape[0] < 2 or any(array.shape != shape for array in arrays):
+        raise MeasureError("injection records have mismatched or too few points")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise MeasureError("injection record holds a value that is not finite")
+    gate, driver, probe, injected = arrays
+    voltage_ratio = -driver / np.where(gate == 0, np.nan, gate)
+    remainder = injected - probe
+    current_ratio = probe / np.where(remainder == 0, np.nan, remainder)
+    gain = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+    if not np.all(np.isfinite(gain)):
+        raise MeasureError("injection records leave the loop gain undefined")
+    return gain
+
+
+def phase_margin(frequency, gain):
+    """Smallest phase margin over the unity-gain crossings of a loop gain, with its frequency.
+
+    The gain must start above 1 with a phase near 0 (negative feedback) and end below 1.
+    """
+    f, g = _checked(frequency, np.asarray(gain, dtype=complex))
+    magnitude = np.abs(g)
+    if np.any(magnitude == 0):
+        raise MeasureError("loop gain is zero at some frequency")
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below 1 at %.4g Hz, so there is no crossing to judge" % f[0])
+    if magnitude[-1] >= 1:
+        raise MeasureError("loop gain is still above 1 at %.4g Hz" % f[-1])
+    phase = np.degrees(np.unwrap(np.angle(g)))
+    if abs(phase[0]) >= 90:
+        raise MeasureError("loop gain starts at %.0f deg, so the feedback is not negative" % phase[0])
+
+    level = np.log(magnitude)
+    crossings = np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]
+    margins = []
+    for i in crossings:
+        fraction = level[i] / (level[i] - level[i + 1])
+        at = math.exp(math.log(f[i]) + fraction * (math.log(f[i + 1]) - math.log(f[i])))
+        margins.append((180 + phase[i] + fraction * (phase[i + 1] - phase[i]), at))
+    return min(margins)
+
+
+def worst_case(results):
+    """Name and value of the smallest figure in a mapping of case name to figure."""
+    if not results:
+        raise MeasureError("no case was measured")
+    for name, value in results.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise MeasureError("case %s has no usable figure" % (name,))
+    return min(results.items(), key=lambda item: item[1])
+
+
+def peaking_db(frequency, response):
+    """Largest magnitude of a response above its value at the lowest frequency, in dB."""
+    f, h = _checked(frequency, np.asarray(response, dtype=complex))
+    magnitude = np.abs(h)
+    if magnitude[0] == 0:
+        raise MeasureError("response is zero at the lowest frequency")
+    return float(20 * np.log10(magnitude.max() / magnitude[0]))
+
+
+def latest_settling(records, edge, band=0.01, final_from=None):
+    """Largest settling time over named records (name to (t, y)), with the name that sets it."""
+    if not records:
+        raise MeasureError("no record to settle")
+    times = {name: settling_time(t, y, edge, band, final_from)[0] for name, (t, y) in records.items()}
+    name, _ = max(times.items(), key=lambda item: item[1])
+    return times[name], name

@@ -1,4 +1,4 @@
-"""Figures from what a plain bench deck wrote in its run folder: noise and func."""
+"""Figures from what a plain bench deck wrote in its run folder: noise, func and start."""
 
 import os
 import sys
@@ -56,16 +56,49 @@ def func(folder, vdd):
     print("reject_db = %.6g" % (gain - ripple_gain))
 
 
+START_STOP = 10e-6
+START_FINAL = 2e-6
+START_BAND = 0.01
+
+
+def start(folder, vdd):
+    settle = {}
+    for rail, level in (("vss", 0.0), ("vdd", vdd)):
+        path = folder / ("start_%s.txt" % rail)
+        if not path.is_file():
+            raise MeasureError("%s was not written" % path)
+        data = measure.read_columns(path, 8)
+        t, bias_en = data[:, 0], data[:, 1]
+        records = {"vbn": data[:, 3], "node 1": data[:, 5], "node 2": data[:, 7]}
+        if t[-1] < START_STOP * (1 - 1e-6):
+            raise MeasureError("start from %s ends at %.4g s, before %.4g s" % (rail, t[-1], START_STOP))
+
+        # A failed operating point becomes a transient one and lets the nodes go before the edge.
+        if abs(records["vbn"][0]) > 0.05 or any(abs(records[node][0] - level) > 0.05 for node in ("node 1", "node 2")):
+            raise MeasureError("start from %s: the operating point did not hold the initial state" % rail)
+
+        edge = measure.first_rise(t, bias_en, vdd / 2, 0.0)
+        settle[rail], name = measure.latest_settling({name: (t, y) for name, y in records.items()}, edge,
+                                                     START_BAND, START_STOP - START_FINAL)
+        print("from %s: %s settles last, %.3f us after bias_en" % (rail, name, settle[rail] * 1e6))
+
+    rail = max(settle, key=settle.get)
+    print("slowest start from %s" % rail)
+    print("settle_us = %.6g" % (settle[rail] * 1e6))
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("noise", "func"):
-        print("usage: python3 -m leeward.post noise|func", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("noise", "func", "start"):
+        print("usage: python3 -m leeward.post noise|func|start", file=sys.stderr)
         return 2
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         if argv[1] == "noise":
             noise(folder)
-        else:
+        elif argv[1] == "func":
             func(folder, float(os.environ["SIGNOFF_VDD"]))
+        else:
+            start(folder, float(os.environ["SIGNOFF_VDD"]))
     except (MeasureError, KeyError, ValueError) as error:
         print("post failed: %s" % error, file=sys.stderr)
         return 1

@@ -140,3 +140,39 @@ def test_missing_include_fails(tmp_path):
     (tmp_path / "deck.sp").write_text("title\n.include nothing_here.inc\n")
     with pytest.raises(bench.BenchError):
         bench.expand(tmp_path / "deck.sp")
+
+
+# start-up from both rails
+
+def write_start(folder, rail, level, tau, final=0.9, vdd=1.8):
+    t = uneven_time(10e-6, 20000)
+    edge = 0.1e-6
+    bias_en = np.clip((t - edge) / 5e-9 + 0.5, 0, 1) * vdd
+    vbn = np.where(t < edge, 0.0, 0.63 * (1 - np.exp(-(t - edge) / 0.1e-6)))
+    nodes = [np.where(t < edge, level, final + (level - final) * np.exp(-(t - edge) / each)) for each in (tau, tau / 2)]
+    columns = [t, bias_en, t, vbn, t, nodes[0], t, nodes[1]]
+    np.savetxt(folder / ("start_%s.txt" % rail), np.column_stack(columns))
+
+
+def test_start_takes_slower_rail_in_either_order(tmp_path, capsys):
+    for slow, fast in (("vss", "vdd"), ("vdd", "vss")):
+        for rail, tau in ((slow, 0.8e-6), (fast, 0.3e-6)):
+            write_start(tmp_path, rail, 0.0 if rail == "vss" else 1.8, tau)
+        post.start(tmp_path, 1.8)
+        lines = capsys.readouterr().out.splitlines()
+        assert lines[-2] == "slowest start from %s" % slow
+        # node 1 starts 0.9 V away and must come within 9 mV
+        assert float(lines[-1].split(" = ")[1]) == pytest.approx(0.8 * math.log(100), rel=0.01)
+
+
+def test_start_with_released_initial_state_fails(tmp_path):
+    write_start(tmp_path, "vss", 0.0, 0.5e-6)
+    write_start(tmp_path, "vdd", 0.9, 0.5e-6)
+    with pytest.raises(MeasureError):
+        post.start(tmp_path, 1.8)
+
+
+def test_start_without_second_run_fails(tmp_path):
+    write_start(tmp_path, "vss", 0.0, 0.5e-6)
+    with pytest.raises(MeasureError):
+        post.start(tmp_path, 1.8)

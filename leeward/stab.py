@@ -1,0 +1,354 @@
+"""Command bench stab: common-mode loop gain of each CMFB, broken in place at its sense gates."""
+
+import re
+import shlex
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from leeward import bench, measure
+from leeward.bench import BenchError
+from leeward.measure import MeasureError
+
+SENSE_CELL = "cmfb"
+SENSE_PORTS = ("xp", "xn")
+GATE_NETS = {"xp": "stab_gate_p", "xn": "stab_gate_n"}
+PROBES = {"xp": ("vstabp", "istabp"), "xn": ("vstabn", "istabn")}
+
+TRANSCONDUCTOR_CELL = "eltp"
+MIDPOINT_NET = "mid"
+
+SWEEP = "dec 40 1 1g"
+EXTREME_CODES = (0, 7)
+
+# the fixture's ADC load and its two alternatives
+LOAD_LINE = re.compile(r"^xload\S*\s+outp|^xload\S*\s+outn", re.IGNORECASE)
+LOADS = {
+    "grounded": None,
+    "floating": ["xload outp outn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6"],
+    "disconnected": [],
+}
+
+
+# netlist reading
+
+def logical_lines(text):
+    """Lines of a SPICE text with continuations joined and comments dropped, in lower case."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return [line.lower() for line in lines]
+
+
+def split_card(line):
+    """Name, nodes and model of an instance or .subckt card, up to its first parameter."""
+    try:
+        tokens = shlex.split(line, posix=False)
+    except ValueError:
+        raise BenchError("cannot read the card %r" % line) from None
+    head = []
+    for token in tokens:
+        if "=" in token or token == "params:":
+            break
+        head.append(token)
+    if len(head) < 3:
+        raise BenchError("card %r has too few nodes" % line)
+    return head[0], head[1:-1], head[-1]
+
+
+def subcircuits(text):
+    """Each subcircuit's ports and instance cards, by name; the first definition wins, as in ngspice."""
+    found = {}
+    current = None
+    for line in logical_lines(text):
+        if line.startswith(".subckt"):
+            if current is not None:
+                raise BenchError("nested .subckt %r" % line)
+            tokens = line.split()
+            ports = []
+            for token in tokens[2:]:
+                if "=" in token or token == "params:":
+                    break
+                ports.append(token)
+            current = (tokens[1], ports, [])
+        elif line.startswith(".ends"):
+            if current is None:
+                raise BenchError(".ends without .subckt")
+            found.setdefault(current[0], (current[1], current[2]))
+            current = None
+        elif current is not None and line[0] == "x":
+            current[2].append(line)
+    if current is not None:
+        raise BenchError("subcircuit %s has no .ends" % current[0])
+    return found
+
+
+def top_instances(text):
+    """Instance cards outside every subcircuit."""
+    cards, depth = [], 0
+    for line in logical_lines(text):
+        if line.startswith(".subckt"):
+            depth += 1
+        elif line.startswith(".ends"):
+            depth -= 1
+        elif depth == 0 and line[0] == "x":
+            cards.append(line)
+    return cards
+
+
+def instances_of(cells, cell, path, nets, wanted):
+    """Every instance of `wanted` below one instance of `cell`, as (path, port to net) pairs.
+
+    Nets are named as ngspice names them at the top level: a port takes its parent's net and an
+    inner net is prefixed with the instance path.
+    """
+    ports, cards = cells[cell]
+    found = []
+    for card in cards:
+        name, nodes, model = split_card(card)
+        if model not in cells:
+            continue
+        child_ports = cells[model][0]
+        if len(child_ports) != len(nodes):
+            raise BenchError("%s in %s has %d nodes, %s has %d ports" % (name, cell, len(nodes), model, len(child_ports)))
+        actual = [nets.get(node, "%s.%s" % (path, node)) if node not in ("0", "gnd") else "0" for node in nodes]
+        child_nets = dict(zip(child_ports, actual))
+        child_path = "%s.%s" % (path, name)
+        if model == wanted:
+            found.append((child_path, child_nets))
+        else:
+            found.extend(instances_of(cells, model, child_path, child_nets, wanted))
+    return found
+
+
+def device_under_test(deck, cells, top="leeward_core"):
+    """Path and port nets of the deck's one instance of the core."""
+    found = []
+    for card in top_instances(deck):
+        name, nodes, model = split_card(card)
+        if model == top:
+            found.append((name, dict(zip(cells[top][0], nodes))))
+    if len(found) != 1:
+        raise BenchError("the deck holds %d instances of %s, one expected" % (len(found), top))
+    return found[0]
+
+
+# loop break
+
+def open_sense_gates(text):
+    """Copy of a cell netlist with probes between the CMFB's ports and its sense gates.
+
+    Every MOS in every copy of the cmfb subcircuit whose gate is xp or xn gets its gate on a net
+    of its own, and a 0 V probe source runs from the port to that net with a 0 A injection source
+    onto it. Both stay at zero until the bench alters them, so the loop is closed by default.
+    """
+    out, inside, moved, copies = [], False, None, 0
+    pending = []
+    for raw in text.splitlines():
+        line = raw.strip().lower()
+        if line.startswith(".subckt"):
+            inside = line.split()[1] == SENSE_CELL
+            moved = {port: 0 for port in SENSE_PORTS}
+            out.append(raw)
+            continue
+        if not inside:
+            out.append(raw)
+            continue
+        if line.startswith("+") and pending:
+            pending.append(raw)
+            continue
+        if pending:
+            out.append(_move_gate(pending, moved))
+            pending = []
+        if line.startswith(".ends"):
+            if not all(moved.values()):
+                raise BenchError("%s has no sense device on %s" % (SENSE_CELL, ", ".join(p for p in moved if not moved[p])))
+            for port in SENSE_PORTS:
+                voltage, current = PROBES[port]
+                out.append("%s %s %s dc 0 ac 0" % (voltage, GATE_NETS[port], port))
+                out.append("%s 0 %s dc 0 ac 0" % (current, GATE_NETS[port]))
+            copies += 1
+            inside = False
+            out.append(raw)
+        elif line[:1] in ("m", "x"):
+            pending = [raw]
+        else:
+            out.append(raw)
+    if copies == 0:
+        raise BenchError("the netlist has no %s subcircuit" % SENSE_CELL)
+    return "\n".join(out) + "\n"
+
+
+def _move_gate(physical, moved):
+    card = " ".join(physical[:1] + [line.strip()[1:] for line in physical[1:]])
+    name, nodes, model = split_card(card.lower())
+    is_mos = len(nodes) == 4 and (name[0] == "m" or "fet" in model)
+    if not is_mos or nodes[1] not in SENSE_PORTS:
+        return "\n".join(physical)
+    if any(net in nodes for net in GATE_NETS.values()):
+        raise BenchError("%s already uses a probe net" % name)
+    port = nodes[1]
+    moved[port] += 1
+    tokens = card.split()
+    if tokens[2].lower() != port:
+        raise BenchError("cannot find the gate of %s on its card" % name)
+    tokens[2] = GATE_NETS[port]
+    return " ".join(tokens)
+
+
+# decks
+
+def with_load(deck, load):
+    """The deck with the fixture's grounded ADC load swapped for another."""
+    lines = deck.splitlines()
+    found = [i for i, line in enumerate(lines) if LOAD_LINE.match(line.strip())]
+    if len(found) != 2:
+        raise BenchError("the fixture has %d ADC load lines, two expected" % len(found))
+    if LOADS[load] is None:
+        return deck
+    kept = [line for i, line in enumerate(lines) if i not in found]
+    at = found[0]
+    return "\n".join(kept[:at] + LOADS[load] + kept[at:]) + "\n"
+
+
+def with_control(deck, control):
+    body = deck.rstrip()
+    if not body.lower().endswith(".end"):
+        raise BenchError("stab deck does not end with .end")
+    return body[:-4].rstrip() + "\n\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+
+
+def injection_control(loops):
+    """Control lines: one voltage run and one current run for each loop, the others at zero."""
+    lines = []
+    for node, path in loops:
+        voltages = ["@v.%s.%s[acmag]" % (path, PROBES[port][0]) for port in SENSE_PORTS]
+        currents = ["@i.%s.%s[acmag]" % (path, PROBES[port][1]) for port in SENSE_PORTS]
+        gates = " ".join("v(%s.%s)" % (path, GATE_NETS[port]) for port in SENSE_PORTS)
+        branches = " ".join("i(v.%s.%s)" % (path, PROBES[port][0]) for port in SENSE_PORTS)
+        lines += ["alter %s = 1" % name for name in voltages]
+        lines += ["ac %s" % SWEEP, "wrdata node%d_voltage.txt %s" % (node, gates)]
+        lines += ["alter %s = 0" % name for name in voltages]
+        lines += ["alter %s = 1" % name for name in currents]
+        lines += ["ac %s" % SWEEP, "wrdata node%d_current.txt %s" % (node, branches)]
+        lines += ["alter %s = 0" % name for name in currents]
+    return lines
+
+
+def complex_columns(run, name, count):
+    """Frequency and `count` complex vectors of an AC wrdata file."""
+    data = bench.record(run, name, 3 * count)
+    frequency = data[:, 0]
+    for k in range(1, count):
+        if not np.array_equal(data[:, 3 * k], frequency):
+            raise MeasureError("%s: vector %d has a different frequency axis" % (name, k + 1))
+    return frequency, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
+
+
+def loop_gain(run, node):
+    """Common-mode loop gain of one node from its two runs, with the same injection on both sides."""
+    frequency, gates = complex_columns(run, "node%d_voltage.txt" % node, 2)
+    check, probes = complex_columns(run, "node%d_current.txt" % node, 2)
+    if not np.array_equal(check, frequency):
+        raise MeasureError("node %d: the two runs have different frequency axes" % node)
+
+    # sums over both sides: 1 V of probe on each side, 1 A injected on each side
+    gate = gates[0] + gates[1]
+    driver = gate - 2
+    probe = probes[0] + probes[1]
+    return frequency, measure.double_injection(gate, driver, probe, np.full_like(probe, 2))
+
+
+# bench
+
+def loops_of(deck, cells):
+    """Path of the CMFB on node 1 and on node 2, found from the nets its xp port reaches."""
+    dut, nets = device_under_test(deck, cells)
+    found = instances_of(cells, "leeward_core", dut, nets, SENSE_CELL)
+    loops = []
+    for node, net in ((1, "%s.x1p" % dut), (2, nets["outp"])):
+        paths = [path for path, ports in found if ports["xp"] == net]
+        if len(paths) != 1:
+            raise BenchError("node %d has %d CMFBs, one expected" % (node, len(paths)))
+        loops.append((node, paths[0]))
+    return loops
+
+
+def midpoint_of(deck, cells):
+    """Path and input nets of the ELTP whose inputs are the core's own input pins."""
+    dut, nets = device_under_test(deck, cells)
+    found = [(path, ports) for path, ports in instances_of(cells, "leeward_core", dut, nets, TRANSCONDUCTOR_CELL)
+             if ports["inp"] == nets["inp"] and ports["inn"] == nets["inn"]]
+    if len(found) != 1:
+        raise BenchError("%d ELTPs take the input pins, one expected" % len(found))
+    path, ports = found[0]
+    cards = cells[TRANSCONDUCTOR_CELL][1]
+    if not any(MIDPOINT_NET in split_card(card)[1] for card in cards):
+        raise BenchError("%s has no net %s" % (TRANSCONDUCTOR_CELL, MIDPOINT_NET))
+    return path, ports["inp"], ports["inn"]
+
+
+def stab(header, netlist, folder):
+    cells_text = netlist.read_text()
+    opened = folder / "cells_stab.spice"
+    opened.write_text(open_sense_gates(cells_text))
+
+    best = measure.best_code(bench.corner_by_code(header, netlist, folder), bench.TARGET_HZ)
+    codes = sorted(set(EXTREME_CODES) | {best})
+
+    template = bench.compose("stab.sp", best, header, opened)
+    cells = subcircuits(cells_text + template)
+    loops = loops_of(template, cells)
+
+    margins, crossings = {}, {}
+    for load in LOADS:
+        for code in codes:
+            deck = with_load(bench.compose("stab.sp", code, header, opened), load)
+            deck = with_control(deck, injection_control(loops))
+            run = bench.simulate(deck, folder, "stab_%s_code%d" % (load, code))
+            for node, _ in loops:
+                frequency, gain = loop_gain(run, node)
+                case = "node %d, load %s, code %d" % (node, load, code)
+                margins[case], crossings[case] = measure.phase_margin(frequency, gain)
+                print("%s: unity gain at %.3f MHz" % (case, crossings[case] / 1e6))
+                print("pm_deg = %.6g" % margins[case])
+
+    worst, value = measure.worst_case(margins)
+    print("worst case %s" % worst)
+    print("ugf_mhz = %.6g" % (crossings[worst] / 1e6))
+
+    # The midpoint follows the input common mode, so the common mode at the ELTP's gates drives
+    # it. A peak in that ratio is the midpoint loop ringing.
+    path, inp, inn = midpoint_of(template, cells)
+    control = ["alter @vcm[acmag] = 1", "ac %s" % SWEEP,
+               "wrdata midpoint.txt v(%s.%s) v(%s) v(%s)" % (path, MIDPOINT_NET, inp, inn)]
+    run = bench.simulate(with_control(template, control), folder, "stab_midpoint")
+    frequency, (midpoint, positive, negative) = complex_columns(run, "midpoint.txt", 3)
+    print("midpoint of %s against its input common mode, code %d" % (path, best))
+    print("mid_peaking_db = %.6g" % measure.peaking_db(frequency, midpoint / ((positive + negative) / 2)))
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: python3 -m leeward.stab", file=sys.stderr)
+        return 2
+    try:
+        header, netlist, folder = bench.environment()
+        stab(header, netlist, folder)
+    except (BenchError, MeasureError, KeyError, ValueError) as error:
+        print("bench failed: %s" % error, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
