@@ -30,8 +30,11 @@ W. Every ratio is now made of repeated unit devices.
 **Common-mode loop margin at ss_cold.** The CMFB loop had 59 degrees of phase margin at ss_cold
 with 0.3 pF per side on the node. The CMFB's NMOS correction copies went from 2/10 to 1/5,
 which moves their pole out and gives 64.4 degrees at ss_cold, 68.6 degrees at tt and 88.8
-degrees with 2.3 pF per side. These figures come from a loop-gain run on the gm_cell alone and
-not from a ``stab`` bench, which is not built yet.
+degrees with 2.3 pF per side. These figures come from a loop-gain run on the gm_cell alone. The
+``stab`` bench, which breaks each loop in place inside leeward_core, gives 87.4 to 90.0 degrees
+on both nodes at tt, ss_cold and ff_hot with the load grounded, floating or disconnected and at
+codes 0, 7 and the best code. The worst case is node 2 with the load floating at code 7 (87.4
+degrees at ff_hot, unity gain at 0.53 MHz).
 
 **A bench artefact.** An ngspice ``alter`` of a combined DC and tone source printed ``=``
 instead of a value, so the ``gm_cell`` bench keeps its DC and tone sources separate.
@@ -44,8 +47,17 @@ Bias
 low: the DAC current that a 14/7 sink cannot take flows through a 0.5/1 diode, and a 20/1
 device adds 40 times that surplus to vbn. Once vbn nears its final value the sink takes the
 whole current and the boost is off. vbn now settles within 1% in 0.42 to 0.60 us over the
-three corners, in a transient run of the bias cell alone, outside signoff. A ``start`` bench
-that shows it from every power-down state is still to come.
+three corners, in a transient run of the bias cell alone, outside signoff.
+
+**Common-mode start-up misses 2 us.** The ``start`` bench releases the bias with ``pre`` held
+low and all four integrator nodes at vss, then at vdd. vbn settles within 1% in 0.37 to 0.52 us
+from vdd, but the node common modes take 3.8 to 4.9 us at tt, ss_cold and ff_hot (settle_us of
+4.92, 4.80 and 4.74 us, every time node 2 starting from vdd). From vdd, node 2 falls at about
+0.13 V/us between 1 and 3 us at tt. With 4.3 pF per side that is about 0.54 uA, close to the
+CMFB's whole correction range, so the common mode slews on the CMFB. From vss, vbn also sits
+about 1% high until the nodes have recovered (3.0 us at tt). The row stays pending. The
+sequencer holds the nodes with the precharge for the first 2.2 us after bias_en, which this
+bench leaves out on purpose.
 
 Precharge
 ---------

@@ -69,7 +69,7 @@ the design, and the run that covers it. Where that run does not exist yet, the f
      - serious
      - 2 pF MIM from each side of node 1 to vss, and a precharge that ties all four integrator
        nodes to the input common mode through a switched res_high_po divider.
-     - ``stab`` and ``start`` benches (not built yet)
+     - ``stab`` and ``start`` benches
    * - DR-9
      - A supply ramp with en high can leave the sequencer in READY with no precharge phase.
      - moderate
@@ -83,7 +83,7 @@ the design, and the run that covers it. Where that run does not exist yet, the f
      - serious
      - C2 is built as 7 pF floating plus 2 pF MIM from each side to vss inside the macro, so both
        nodes keep at least 2 pF per side whatever the load.
-     - ``stab`` bench with the load grounded, floating and disconnected (not built yet)
+     - ``stab`` bench with the load grounded, floating and disconnected
    * - R-2
      - The stock flow would route the whole sequencer on one supply, so the routed block has no
        switched rail and its eleven flops leak into idd_off.

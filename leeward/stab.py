@@ -21,6 +21,9 @@ MIDPOINT_NET = "mid"
 
 SWEEP = "dec 40 1 1g"
 EXTREME_CODES = (0, 7)
+INPUT_COMMON_MODE = 0.9
+COMMON_MODE_TOLERANCE = 0.05
+OPERATING_LINE = re.compile(r"^operating point: node (\d) at (\S+) V$", re.MULTILINE)
 
 # the fixture's ADC load and its two alternatives
 LOAD_LINE = re.compile(r"^xload\S*\s+outp|^xload\S*\s+outn", re.IGNORECASE)
@@ -227,6 +230,26 @@ def with_control(deck, control):
     return body[:-4].rstrip() + "\n\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
+def operating_control(nodes):
+    """Control lines that print each node's common mode at the operating point."""
+    lines = ["op"]
+    for node, (positive, negative) in sorted(nodes.items()):
+        lines += ["let common%d = (v(%s) + v(%s)) / 2" % (node, positive, negative),
+                  'echo "operating point: node %d at $&common%d V"' % (node, node)]
+    return lines
+
+
+def check_operating_point(run, nodes):
+    """Fail unless every node's common mode sits at the input common mode."""
+    found = {int(node): float(value) for node, value in OPERATING_LINE.findall((run / "ngspice.log").read_text())}
+    if sorted(found) != sorted(nodes):
+        raise BenchError("%s: the operating point was not printed for every node" % run)
+    for node, value in sorted(found.items()):
+        if abs(value - INPUT_COMMON_MODE) > COMMON_MODE_TOLERANCE:
+            raise BenchError("%s: node %d sits at %.3f V, away from the %.2f V input common mode"
+                             % (run, node, value, INPUT_COMMON_MODE))
+
+
 def injection_control(loops):
     """Control lines: one voltage run and one current run for each loop, the others at zero."""
     lines = []
@@ -270,13 +293,19 @@ def loop_gain(run, node):
 
 # bench
 
+def node_nets(deck, cells):
+    """Top-level names of the positive and negative net of node 1 and node 2."""
+    dut, nets = device_under_test(deck, cells)
+    return {1: ("%s.x1p" % dut, "%s.x1n" % dut), 2: (nets["outp"], nets["outn"])}
+
+
 def loops_of(deck, cells):
     """Path of the CMFB on node 1 and on node 2, found from the nets its xp port reaches."""
     dut, nets = device_under_test(deck, cells)
     found = instances_of(cells, "leeward_core", dut, nets, SENSE_CELL)
     loops = []
-    for node, net in ((1, "%s.x1p" % dut), (2, nets["outp"])):
-        paths = [path for path, ports in found if ports["xp"] == net]
+    for node, (positive, negative) in sorted(node_nets(deck, cells).items()):
+        paths = [path for path, ports in found if ports["xp"] == positive and ports["xn"] == negative]
         if len(paths) != 1:
             raise BenchError("node %d has %d CMFBs, one expected" % (node, len(paths)))
         loops.append((node, paths[0]))
@@ -308,13 +337,15 @@ def stab(header, netlist, folder):
     template = bench.compose("stab.sp", best, header, opened)
     cells = subcircuits(cells_text + template)
     loops = loops_of(template, cells)
+    nodes = node_nets(template, cells)
 
     margins, crossings = {}, {}
     for load in LOADS:
         for code in codes:
             deck = with_load(bench.compose("stab.sp", code, header, opened), load)
-            deck = with_control(deck, injection_control(loops))
+            deck = with_control(deck, operating_control(nodes) + injection_control(loops))
             run = bench.simulate(deck, folder, "stab_%s_code%d" % (load, code))
+            check_operating_point(run, nodes)
             for node, _ in loops:
                 frequency, gain = loop_gain(run, node)
                 case = "node %d, load %s, code %d" % (node, load, code)

@@ -239,6 +239,25 @@ def test_loops_without_node_2_fail():
         stab.loops_of(text, stab.subcircuits(text))
 
 
+def test_loops_with_crossed_node_fail():
+    text = SENSE + CORE.replace("FIRST", NODE1.replace("x1p x1n inp inn", "x1n x1p inp inn")).replace("SECOND", NODE2) + TOP
+    with pytest.raises(BenchError):
+        stab.loops_of(text, stab.subcircuits(text))
+
+
+def test_operating_point_at_input_common_mode(tmp_path):
+    nodes = {1: ("xdut.x1p", "xdut.x1n"), 2: ("outp", "outn")}
+    assert 'echo "operating point: node 2 at $&common2 V"' in stab.operating_control(nodes)
+    (tmp_path / "ngspice.log").write_text("operating point: node 1 at 0.898 V\noperating point: node 2 at 0.902 V\n")
+    stab.check_operating_point(tmp_path, nodes)
+    (tmp_path / "ngspice.log").write_text("operating point: node 1 at 0.898 V\noperating point: node 2 at 0.31 V\n")
+    with pytest.raises(BenchError):
+        stab.check_operating_point(tmp_path, nodes)
+    (tmp_path / "ngspice.log").write_text("operating point: node 1 at 0.898 V\n")
+    with pytest.raises(BenchError):
+        stab.check_operating_point(tmp_path, nodes)
+
+
 def test_loads_swapped_in_fixture_deck(tmp_path):
     deck = bench.compose("stab.sp", 4, tmp_path / "header.spice", tmp_path / "cells.spice")
     grounded = stab.with_load(deck, "grounded")
