@@ -31,10 +31,11 @@ W. Every ratio is now made of repeated unit devices.
 with 0.3 pF per side on the node. The CMFB's NMOS correction copies went from 2/10 to 1/5,
 which moves their pole out and gives 64.4 degrees at ss_cold, 68.6 degrees at tt and 88.8
 degrees with 2.3 pF per side. These figures come from a loop-gain run on the gm_cell alone. The
-``stab`` bench, which breaks each loop in place inside leeward_core, gives 87.4 to 90.0 degrees
-on both nodes at tt, ss_cold and ff_hot with the load grounded, floating or disconnected and at
-codes 0, 7 and the best code. The worst case is node 2 with the load floating at code 7 (87.4
-degrees at ff_hot, unity gain at 0.53 MHz).
+``stab`` bench, which breaks each loop in place inside leeward_core, gives 87.4 to 90.4 degrees
+on both nodes at all five corners with the load grounded, floating or disconnected and at codes
+0, 7 and the best code. The worst case is 87.4 degrees at ff_hot (node 2, load floating, code 7,
+unity gain at 0.53 MHz). Its midpoint run shows 0.18 to 0.28 dB of peaking near 4 MHz in the
+ratio of the ELTP's mid node to the common mode at its gates.
 
 **A bench artefact.** An ngspice ``alter`` of a combined DC and tone source printed ``=``
 instead of a value, so the ``gm_cell`` bench keeps its DC and tone sources separate.
@@ -50,14 +51,14 @@ whole current and the boost is off. vbn now settles within 1% in 0.42 to 0.60 us
 three corners, in a transient run of the bias cell alone, outside signoff.
 
 **Common-mode start-up misses 2 us.** The ``start`` bench releases the bias with ``pre`` held
-low and all four integrator nodes at vss, then at vdd. vbn settles within 1% in 0.37 to 0.52 us
-from vdd, but the node common modes take 3.8 to 4.9 us at tt, ss_cold and ff_hot (settle_us of
-4.92, 4.80 and 4.74 us, every time node 2 starting from vdd). From vdd, node 2 falls at about
-0.13 V/us between 1 and 3 us at tt. With 4.3 pF per side that is about 0.54 uA, close to the
-CMFB's whole correction range, so the common mode slews on the CMFB. From vss, vbn also sits
-about 1% high until the nodes have recovered (3.0 us at tt). The row stays pending. The
-sequencer holds the nodes with the precharge for the first 2.2 us after bias_en, which this
-bench leaves out on purpose.
+low and all four integrator nodes at vss, then at vdd. vbn settles within 1% in 0.37 to 0.41 us
+from vdd, but the slowest node common mode takes 4.92 us at tt, 4.80 us at ss_cold, 4.74 us at
+ff_hot, 5.51 us at ss_hot and 3.89 us at ff_cold, every time node 2 starting from vdd. From vdd,
+node 2 falls at about 0.13 V/us between 1 and 3 us at tt. With 4.3 pF per side that is about
+0.54 uA, close to the CMFB's whole correction range, so the common mode slews on the CMFB.
+From vss, vbn also sits about 1% high until the nodes have recovered (3.0 us at tt and ff_hot,
+against 0.5 us at ss_cold). The row stays pending. In the macro the sequencer holds the nodes
+with the precharge for the first 2.2 us after bias_en, which this bench leaves out on purpose.
 
 Precharge
 ---------
