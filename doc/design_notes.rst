@@ -34,8 +34,8 @@ degrees with 2.3 pF per side. These figures come from a loop-gain run on the gm_
 ``stab`` bench, which breaks each loop in place inside leeward_core, gives 87.4 to 90.4 degrees
 on both nodes at all five corners with the load grounded, floating or disconnected and at codes
 0, 7 and the best code. The worst case is 87.4 degrees at ff_hot (node 2, load floating, code 7,
-unity gain at 0.53 MHz). Its midpoint run shows 0.18 to 0.28 dB of peaking at 3.0 to 4.0 MHz in the
-ratio of the ELTP's mid node to the common mode at its gates.
+unity gain at 0.53 MHz). Its midpoint run shows 0.18 to 0.28 dB of peaking at 3.0 to 4.0 MHz
+in the ratio of the ELTP's mid node to the common mode at its gates.
 
 **A bench artefact.** An ngspice ``alter`` of a combined DC and tone source printed ``=``
 instead of a value, so the ``gm_cell`` bench keeps its DC and tone sources separate.
