@@ -23,7 +23,10 @@ vsn sn cm 0
 + v(outp)={vdd*start_level} v(outn)={vdd*start_level}
 
 * control
-* A reset drops the altered edge on bias_en, so it is set again for the second run.
+* bias_level=0 keeps the fixture's bias_en source at 0 V for the operating point, and its edge
+* is altered in as a PWL. A reset drops that edge, so it is set again for the second run.
+* Each run lasts 10 us, so the post script takes the final values from the last 2 us even when
+* the start-up is far slower than its 2 us row.
 .control
 save v(bias_en) v(xdut.vbn) v(xdut.x1p) v(xdut.x1n) v(outp) v(outn)
 

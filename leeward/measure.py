@@ -215,9 +215,12 @@ def read_ascii_raw(path):
 
 
 def double_injection(gate_voltage, driver_voltage, probe_current, injected_current):
-    """Loop gain from a voltage run and a current run at one break (Middlebrook, computed as Tian does).
+    """Loop gain from a voltage run and a current run at one break.
 
-    The probe source sits between the driver and the gate side of the break, positive at the gate.
+    This is the double injection of "Measurement of loop gain in feedback systems" (Middlebrook),
+    taken from two runs as in "Striving for small-signal stability" (Tian and others), so nothing
+    has to be nulled. The probe source sits between the driver and the gate side of the break,
+    positive at the gate.
     The voltage run gives both node voltages with no injected current. The current run injects
     into the gate side with the probe at 0 V and gives the probe's branch current. The result is
     the return ratio, positive for negative feedback, whatever loads either side of the break.

@@ -284,7 +284,8 @@ def loop_gain(run, node):
     if not np.array_equal(check, frequency):
         raise MeasureError("node %d: the two runs have different frequency axes" % node)
 
-    # sums over both sides: 1 V of probe on each side, 1 A injected on each side
+    # Both sides get the same injection and the sense pair reads only the sum of its gates, so
+    # the sums give the common-mode loop with the differential path left closed.
     gate = gates[0] + gates[1]
     driver = gate - 2
     probe = probes[0] + probes[1]

@@ -271,6 +271,38 @@ def test_loads_swapped_in_fixture_deck(tmp_path):
         stab.with_load(disconnected, "floating")
 
 
+def write_injection_runs(folder, frequency, runs):
+    gate, driver, probe, _ = runs
+    for name, values in (("node1_voltage.txt", gate), ("node1_current.txt", probe)):
+        columns = []
+        for side in (values, values):
+            columns += [frequency, side.real, side.imag]
+        np.savetxt(folder / name, np.column_stack(columns))
+
+
+def test_loop_gain_sums_both_sides(tmp_path):
+    frequency = np.logspace(3, 9, 61)
+    s = 2j * np.pi * frequency
+    gm, go, co, cy, cb = 40e-6, 1e-7, 2e-12, 0.5e-12, 0.2e-12
+    write_injection_runs(tmp_path, frequency, two_port_runs(go + s * (co + cb), gm - s * cb, -s * cb, s * (cy + cb)))
+    check, gain = stab.loop_gain(tmp_path, 1)
+    assert np.array_equal(check, frequency)
+    assert np.allclose(gain, gm / (go + s * (co + cy)), rtol=1e-6)
+
+
+def test_loop_gain_of_missing_or_garbled_run_fails(tmp_path):
+    frequency = np.logspace(3, 9, 61)
+    s = 2j * np.pi * frequency
+    write_injection_runs(tmp_path, frequency, two_port_runs(1e-7 + s * 2e-12, 40e-6 + 0 * s, 0 * s, s * 5e-13))
+    text = (tmp_path / "node1_current.txt").read_text().splitlines()
+    (tmp_path / "node1_current.txt").write_text("\n".join(text[:30] + [text[30].replace("e", "x", 1)] + text[31:]))
+    with pytest.raises(MeasureError):
+        stab.loop_gain(tmp_path, 1)
+    (tmp_path / "node1_current.txt").unlink()
+    with pytest.raises(BenchError):
+        stab.loop_gain(tmp_path, 1)
+
+
 # the whole method on a loop whose answer is known
 
 KNOWN_MODELS = """.model nsense nmos level=1 vto=0.4 kp=200u lambda=0.02 cgso=5n cgdo=5n
