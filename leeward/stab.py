@@ -3,7 +3,6 @@
 import re
 import shlex
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -114,7 +113,7 @@ def instances_of(cells, cell, path, nets, wanted):
     Nets are named as ngspice names them at the top level: a port takes its parent's net and an
     inner net is prefixed with the instance path.
     """
-    ports, cards = cells[cell]
+    _, cards = cells[cell]
     found = []
     for card in cards:
         name, nodes, model = split_card(card)
@@ -354,7 +353,7 @@ def stab(header, netlist, folder):
                 print("%s: unity gain at %.3f MHz" % (case, crossings[case] / 1e6))
                 print("pm_deg = %.6g" % margins[case])
 
-    worst, value = measure.worst_case(margins)
+    worst, _ = measure.worst_case(margins)
     print("worst case %s" % worst)
     print("ugf_mhz = %.6g" % (crossings[worst] / 1e6))
 
