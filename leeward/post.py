@@ -1,4 +1,4 @@
-"""Figures from what a plain bench deck wrote in its run folder: noise and func."""
+"""Figures from what a plain bench deck wrote in its run folder: noise, func and bias."""
 
 import os
 import sys
@@ -16,6 +16,14 @@ CONTRIBUTORS = 8
 TONE = 25e3
 RIPPLE = 2.5e6
 FUNC_WINDOW = (13e-6, 53e-6)
+
+BIAS_RISE = 2e-6
+BIAS_FALL = 6e-6
+BIAS_STOP = 10e-6
+BIAS_WINDOW = 0.5e-6
+BIAS_GUARD = 0.1e-6
+BIAS_LINES = ("vbn", "vbt0", "vbt1", "vbt2")
+BIAS_COLUMNS = BIAS_LINES + ("iref", "idd", "reference", "unitn", "unit0", "unit1", "unit2", "margin")
 
 
 def noise(folder):
@@ -56,17 +64,82 @@ def func(folder, vdd):
     print("reject_db = %.6g" % (gain - ripple_gain))
 
 
+def bias_record(path):
+    """Columns of one bias run by name, on the time axis of the first."""
+    data = measure.read_columns(path, 2 * len(BIAS_COLUMNS))
+    t = data[:, 0]
+    if np.any(data[:, 0::2] != t[:, None]):
+        raise MeasureError("%s: columns do not share one time axis" % path)
+    if t[0] > 0 or t[-1] < BIAS_STOP * (1 - 1e-9):
+        raise MeasureError("%s does not span 0..%.3g s" % (path, BIAS_STOP))
+    return t, dict(zip(BIAS_COLUMNS, data[:, 1::2].T))
+
+
+def bias(folder):
+    """Unit current, line settling and powered-down figures of the bias bench at codes 7 and 0."""
+    units = {}
+    errors = []
+    settle = []
+    idd_off = []
+    iref_off = []
+    margin = []
+    stray = []
+    for code in (7, 0):
+        t, record = bias_record(folder / ("bias_code%d.txt" % code))
+        on = [line for index, line in enumerate(BIAS_LINES) if index == 0 or code >> (index - 1) & 1]
+        off_windows = [(BIAS_RISE - BIAS_GUARD - BIAS_WINDOW, BIAS_RISE - BIAS_GUARD),
+                       (BIAS_STOP - BIAS_WINDOW, BIAS_STOP)]
+        final = (BIAS_FALL - BIAS_GUARD - BIAS_WINDOW, BIAS_FALL - BIAS_GUARD)
+
+        # active, up to the falling edge
+        active = t <= BIAS_FALL
+        reference = measure.mean_over(t, record["reference"], *final)
+        if reference <= 0:
+            raise MeasureError("code %d: no reference current flows" % code)
+        worst = None
+        for line in on:
+            delay, _ = measure.settling_time(t[active], record[line][active], BIAS_RISE, 0.01, final[0])
+            settle.append(delay)
+            unit = measure.mean_over(t, record["unit" + line[-1]], *final)
+            error = unit / (reference / 11) - 1
+            errors.append(error)
+            if worst is None or abs(error) > abs(worst[1]):
+                worst = (unit, error)
+        units[code] = worst[0]
+        margin.append(measure.mean_over(t, record["margin"], *final))
+        window = (t >= BIAS_RISE) & active
+        stray += [np.max(np.abs(record[line][window])) for line in BIAS_LINES if line not in on]
+
+        # powered down, before the rising edge and after the falling edge has settled
+        for window in off_windows:
+            idd_off.append(measure.mean_over(t, record["idd"], *window))
+            iref_off.append(measure.mean_over(t, record["iref"], *window))
+            inside = (t >= window[0]) & (t <= window[1])
+            stray += [np.max(np.abs(record[line][inside])) for line in BIAS_LINES]
+
+    print("i_unit_code0_ua = %.6g" % (units[0] * 1e6))
+    print("i_unit_code7_ua = %.6g" % (units[7] * 1e6))
+    print("unit_error_pct = %.6g" % (100 * max(errors, key=abs)))
+    print("settle_us = %.6g" % (max(settle) * 1e6))
+    print("idd_off_ua = %.6g" % (max(idd_off) * 1e6))
+    print("iref_off_v = %.6g" % min(iref_off))
+    print("line_off_mv = %.6g" % (max(stray) * 1e3))
+    print("switch_margin_mv = %.6g" % (min(margin) * 1e3))
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("noise", "func"):
-        print("usage: python3 -m leeward.post noise|func", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("noise", "func", "bias"):
+        print("usage: python3 -m leeward.post noise|func|bias", file=sys.stderr)
         return 2
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         if argv[1] == "noise":
             noise(folder)
+        elif argv[1] == "bias":
+            bias(folder)
         else:
             func(folder, float(os.environ["SIGNOFF_VDD"]))
-    except (MeasureError, KeyError, ValueError) as error:
+    except (MeasureError, KeyError, ValueError, OSError) as error:
         print("post failed: %s" % error, file=sys.stderr)
         return 1
     return 0

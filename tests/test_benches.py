@@ -140,3 +140,93 @@ def test_missing_include_fails(tmp_path):
     (tmp_path / "deck.sp").write_text("title\n.include nothing_here.inc\n")
     with pytest.raises(bench.BenchError):
         bench.expand(tmp_path / "deck.sp")
+
+
+# bias bench
+
+BIAS_TIME = np.concatenate((np.linspace(0, 10e-6, 20001), [post.BIAS_FALL + 1e-9]))
+BIAS_TIME.sort()
+
+
+def write_bias(folder, code, taus, units, idd_off=(20e-9, 50e-9), stuck=None):
+    """One bias run: lines that are on rise with their own time constant and fall after BIAS_FALL."""
+    t = BIAS_TIME
+    active = (t >= post.BIAS_RISE) & (t < post.BIAS_FALL)
+    columns = []
+    for index, line in enumerate(post.BIAS_LINES):
+        on = index == 0 or code >> (index - 1) & 1
+        rise = 0.6 * (1 - np.exp(-np.maximum(t - post.BIAS_RISE, 0) / taus[index]))
+        fall = rise[t <= post.BIAS_FALL][-1] * np.exp(-np.maximum(t - post.BIAS_FALL, 0) / 50e-9)
+        level = np.where(t < post.BIAS_FALL, rise, fall) if on else np.zeros_like(t)
+        if line == stuck:
+            level = np.where(active, 0.6, 0.0)
+        columns.append(level)
+    iref = np.where(active, 0.62, 1.8)
+    idd = np.where(t < post.BIAS_RISE, idd_off[0], np.where(active, 25e-6, idd_off[1]))
+    reference = np.where(active, 11e-6, 0.0)
+    columns += [iref, idd, reference]
+    columns += [np.where(active, unit, 0.0) for unit in units]
+    columns.append(np.where(active, 0.15, 0.0))
+    np.savetxt(folder / ("bias_code%d.txt" % code), np.column_stack([c for column in columns for c in (t, column)]))
+
+
+def bias_figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_bias_of_known_records(tmp_path, capsys):
+    write_bias(tmp_path, 7, [0.1e-6, 0.05e-6, 0.2e-6, 0.08e-6], [0.99e-6, 1.02e-6, 0.97e-6, 1.0e-6])
+    write_bias(tmp_path, 0, [0.1e-6] * 4, [0.98e-6, 0, 0, 0], idd_off=(30e-9, 10e-9))
+    post.bias(tmp_path)
+    figures = bias_figures(capsys)
+    assert figures["settle_us"] == pytest.approx(0.2 * math.log(100), rel=0.01)
+    assert figures["i_unit_code7_ua"] == pytest.approx(0.97, rel=1e-4)
+    assert figures["i_unit_code0_ua"] == pytest.approx(0.98, rel=1e-4)
+    assert figures["unit_error_pct"] == pytest.approx(-3.0, abs=0.01)
+    assert figures["idd_off_ua"] == pytest.approx(0.05, rel=1e-3)
+    assert figures["iref_off_v"] == pytest.approx(1.8, rel=1e-6)
+    assert figures["line_off_mv"] == pytest.approx(0, abs=1e-3)
+    assert figures["switch_margin_mv"] == pytest.approx(150, rel=1e-4)
+
+
+def test_bias_worst_line_in_other_order(tmp_path, capsys):
+    write_bias(tmp_path, 7, [0.3e-6, 0.05e-6, 0.2e-6, 0.08e-6], [1.03e-6, 0.98e-6, 0.99e-6, 1.0e-6],
+               idd_off=(50e-9, 20e-9))
+    write_bias(tmp_path, 0, [0.1e-6] * 4, [1.01e-6, 0, 0, 0])
+    post.bias(tmp_path)
+    figures = bias_figures(capsys)
+    assert figures["settle_us"] == pytest.approx(0.3 * math.log(100), rel=0.01)
+    assert figures["unit_error_pct"] == pytest.approx(3.0, abs=0.01)
+    assert figures["idd_off_ua"] == pytest.approx(0.05, rel=1e-3)
+
+
+def test_bias_line_left_on_is_reported(tmp_path, capsys):
+    write_bias(tmp_path, 7, [0.1e-6] * 4, [1e-6] * 4)
+    write_bias(tmp_path, 0, [0.1e-6] * 4, [1e-6] * 4, stuck="vbt2")
+    post.bias(tmp_path)
+    assert bias_figures(capsys)["line_off_mv"] == pytest.approx(600, rel=1e-3)
+
+
+def test_bias_unsettled_line_fails(tmp_path):
+    write_bias(tmp_path, 7, [0.1e-6, 0.1e-6, 3e-6, 0.1e-6], [1e-6] * 4)
+    write_bias(tmp_path, 0, [0.1e-6] * 4, [1e-6] * 4)
+    with pytest.raises(MeasureError):
+        post.bias(tmp_path)
+
+
+def test_bias_missing_code_fails(tmp_path):
+    write_bias(tmp_path, 7, [0.1e-6] * 4, [1e-6] * 4)
+    with pytest.raises(OSError):
+        post.bias(tmp_path)
+
+
+def test_bias_garbled_record_fails(tmp_path):
+    write_bias(tmp_path, 7, [0.1e-6] * 4, [1e-6] * 4)
+    write_bias(tmp_path, 0, [0.1e-6] * 4, [1e-6] * 4)
+    path = tmp_path / "bias_code0.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = " ".join(lines[100].split()[:-3])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        post.bias(tmp_path)
