@@ -3,7 +3,7 @@ bias: unit current, line settling after bias_en rises, and powered-down current
 * parameters
 * Power-down until en_rise, active until en_fall, then power-down again to the end.
 .param en_rise=2u en_fall=6u
-.param tail_w=5 tail_l=6
+.param tail_w=13.5 tail_l=2
 .csparam supply={vdd}
 
 * supply
@@ -32,9 +32,9 @@ rt2 t2s trim2 1k
 xdut iref trim0 trim1 trim2 bias_en vbn vbt0 vbt1 vbt2 vdd 0 bias
 
 * tail load
-* Every line carries 12 tail units per slice (two in each of four ELTPs, one in each of four CMFBs),
-* and vbn another 40 for the level-shift sinks, about 35 pF in all. One unit per line has its own
-* drain source, so its current can be read; the rest are one device of as many 5 um fingers.
+* The load is the 35 pF of tail gate that the start-up budget allows with every code on: 16 tail
+* units per slice on each line, and 40 more on vbn for the level-shift sinks. One unit per line has
+* its own drain source, so its current can be read, and the rest are one device of as many fingers.
 vdrain drain 0 0.2
 vsensen unitn 0 0.2
 vsense0 unit0 0 0.2
@@ -48,7 +48,7 @@ xunit1 unit1 vbt1 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l} nf=1 ad={tai
 + pd={2*(tail_w+0.29)} ps={2*(tail_w+0.29)} nrd={0.29/tail_w} nrs={0.29/tail_w} sa=0 sb=0 sd=0
 xunit2 unit2 vbt2 0 0 sky130_fd_pr__nfet_01v8 w={tail_w} l={tail_l} nf=1 ad={tail_w*0.29} as={tail_w*0.29}
 + pd={2*(tail_w+0.29)} ps={2*(tail_w+0.29)} nrd={0.29/tail_w} nrs={0.29/tail_w} sa=0 sb=0 sd=0
-.param restn=135 rest0=11 rest1=23 rest2=47
+.param restn=167 rest0=15 rest1=31 rest2=63
 xrestn drain vbn 0 0 sky130_fd_pr__nfet_01v8 w={restn*tail_w} l={tail_l} nf={restn}
 + ad={ceil(restn/2)*tail_w*0.29} as={ceil(restn/2)*tail_w*0.29} pd={2*ceil(restn/2)*(tail_w+0.29)}
 + ps={2*ceil(restn/2)*(tail_w+0.29)} nrd={0.29/tail_w} nrs={0.29/tail_w} sa=0 sb=0 sd=0
@@ -62,12 +62,17 @@ xrest2 drain vbt2 0 0 sky130_fd_pr__nfet_01v8 w={rest2*tail_w} l={tail_l} nf={re
 + ad={ceil(rest2/2)*tail_w*0.29} as={ceil(rest2/2)*tail_w*0.29} pd={2*ceil(rest2/2)*(tail_w+0.29)}
 + ps={2*ceil(rest2/2)*(tail_w+0.29)} nrd={0.29/tail_w} nrs={0.29/tail_w} sa=0 sb=0 sd=0
 
+* step control
+* Gear integration, because the trapezoidal rule rings step by step in the currents that the
+* ideal drain sources feed into the tail gate capacitance.
+.option method=gear
+
 * control
 * Code 7 runs first, then code 0. Each run writes the lines, the supply current, the reference pin
 * and the cut-off switch's Vdsat - Vds, and leeward.post turns them into figures.
 .control
 save v(vbn) v(vbt0) v(vbt1) v(vbt2) v(iref) i(vdd) i(vrefsense) i(vsensen) i(vsense0) i(vsense1) i(vsense2)
-save v(xdut.ref) @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+save v(xdut.ref) v(xdut.replica) v(xdut.foot) @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 foreach code 7 0
   tran 2n 10u 0 2n
   let idd = -i(vdd)
@@ -75,7 +80,7 @@ foreach code 7 0
   let unit0 = -i(vsense0)
   let unit1 = -i(vsense1)
   let unit2 = -i(vsense2)
-  let margin = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat] - (v(iref) - v(xdut.ref))
+  let margin = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat] - (v(xdut.replica) - v(xdut.foot))
   wrdata bias_code{$code}.txt v(vbn) v(vbt0) v(vbt1) v(vbt2) v(iref) idd i(vrefsense) unitn unit0 unit1 unit2 margin
   alter vt0 dc = 0
   alter vt1 dc = 0

@@ -25,56 +25,81 @@ N -1200 -400 -1200 -240 {}
 N -1080 -240 -960 -240 {}
 N -1000 -240 -1000 -440 {}
 N -1000 -440 -200 -440 {}
-N -540 -230 -460 -230 {}
-N -460 -230 -380 -230 {}
-N -460 -230 -460 -330 {}
-N -540 -170 -460 -170 {}
-N -460 -170 -380 -170 {}
-N -600 -400 -600 -200 {}
-N -600 -200 -580 -200 {}
-N -340 -200 -320 -200 {}
-N -320 -200 -320 -440 {}
-N -460 -170 -460 -60 {}
-N -460 -60 -460 0 {}
-N -460 -60 -640 -60 {}
-N -640 -60 -760 -60 {}
-N -640 -60 -640 70 {}
+N -460 -360 -460 -345 {}
+N -460 -345 -460 -330 {}
+N -460 -345 -700 -345 {}
+N -700 -345 -700 -110 {}
+N -700 -110 -680 -110 {}
+N -480 -300 -520 -300 {}
+N -460 -270 -460 -170 {}
+N -460 -170 -640 -170 {}
+N -640 -170 -640 -140 {}
+N -640 -80 -640 -30 {}
+N -680 0 -720 0 {}
+N -640 30 -640 50 {}
+N -640 50 -640 70 {}
 N -640 130 -640 500 {}
 N -600 100 -560 100 {}
 N -560 100 -560 160 {}
-N -460 60 -460 160 {}
-N -480 30 -520 30 {}
+N -460 -170 -460 -100 {}
+N -460 -100 -460 -60 {}
+N -460 -60 -460 -30 {}
+N -460 -60 -420 -60 {}
+N -420 -60 -360 -60 {}
+N -360 -60 -360 -30 {}
+N -420 -60 -420 0 {}
+N -420 0 -400 0 {}
+N -480 0 -500 0 {}
+N -460 30 -460 50 {}
+N -460 50 -420 50 {}
+N -420 50 -360 50 {}
+N -360 30 -360 50 {}
+N -460 80 -500 80 {}
+N -420 110 -420 160 {}
 N -560 160 2180 160 {}
-N -460 -60 -220 -60 {}
-N -220 -60 -220 60 {}
+N -460 -100 -220 -100 {}
+N -220 -100 -220 60 {}
 N -220 60 -180 60 {}
 N -140 90 -140 160 {}
 N -140 -230 -140 -500 {}
 N -180 -200 -200 -200 {}
 N -200 -200 -200 -440 {}
-N -140 -170 -140 30 {}
+N -140 -170 -140 -70 {}
+N -140 -70 -140 30 {}
 N 0 160 0 200 {}
 N 0 260 0 500 {}
 N -40 230 -80 230 {}
 C {devices/iopin.sym} -1300 -500 2 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -1300 500 2 0 {name=p11 lab=vss}
 C {devices/ipin.sym} -1300 -400 0 0 {name=p5 lab=bias_en}
-C {devices/ipin.sym} -460 -330 1 0 {name=p1 lab=iref}
+C {devices/ipin.sym} -460 -360 1 0 {name=p1 lab=iref}
 C {devices/opin.sym} 2180 160 0 0 {name=p6 lab=vbn}
 C {devices/lab_wire.sym} -960 -240 0 0 {name=l1 sig_type=std_logic lab=en_b}
-C {devices/lab_wire.sym} -760 -60 0 1 {name=l2 sig_type=std_logic lab=ref}
-C {devices/lab_wire.sym} -140 -100 3 0 {name=l3 sig_type=std_logic lab=boost}
-C {devices/lab_pin.sym} -520 30 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} -300 -100 0 0 {name=l2 sig_type=std_logic lab=ref}
+C {devices/lab_wire.sym} -140 -70 3 0 {name=l3 sig_type=std_logic lab=boost}
+C {devices/lab_pin.sym} -500 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -80 230 0 0 {name=l5 sig_type=std_logic lab=en_b}
 C {devices/capa.sym} -960 -210 0 0 {name=C1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -960 -180 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -760 -30 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -760 0 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/capa.sym} -300 -70 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} -300 -40 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 60 190 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 60 220 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -460 30 0 0 {name=R1
+C {devices/lab_pin.sym} -520 -300 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} -640 -30 3 0 {name=l20 sig_type=std_logic lab=replica}
+C {devices/lab_wire.sym} -640 50 3 0 {name=l21 sig_type=std_logic lab=foot}
+C {devices/lab_wire.sym} -420 50 0 0 {name=l22 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} -720 0 0 0 {name=l23 sig_type=std_logic lab=bias_en}
+C {devices/lab_pin.sym} -500 80 0 0 {name=l24 sig_type=std_logic lab=bias_en}
+C {sky130_fd_pr/res_high_po.sym} -460 -300 0 0 {name=R2
 W=0.35
-L=110
+L=32
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} -460 0 0 0 {name=R1
+W=0.35
+L=188
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -108,7 +133,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} -560 -200 0 0 {name=M3
+C {sky130_fd_pr/nfet3_01v8.sym} -660 0 0 0 {name=M3
 L=0.5
 W=4
 body=vss
@@ -123,24 +148,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} -360 -200 0 1 {name=M4
+C {sky130_fd_pr/nfet3_01v8.sym} -440 80 0 0 {name=M4
 L=0.5
 W=2
-body=vdd
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet3_01v8.sym} -620 100 0 1 {name=M5[10:0]
-L=6
-W=5
 body=vss
 nf=1
 mult=1
@@ -153,7 +163,22 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} -160 60 0 0 {name=M6
+C {sky130_fd_pr/nfet3_01v8.sym} -620 100 0 1 {name=M5[10:0]
+L=2
+W=13.5
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -160 60 0 0 {name=M6
 L=1
 W=10
 body=vss
@@ -165,7 +190,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8.sym} -160 -200 0 0 {name=M7
@@ -196,6 +221,36 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} -660 -110 0 0 {name=M9
+L=1
+W=20
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -380 0 0 0 {name=M10
+L=1
+W=0.5
+body=vss
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 N 420 -330 420 -500 {}
@@ -239,7 +294,7 @@ C {devices/opin.sym} 880 300 0 0 {name=p7 lab=vbt0}
 C {devices/lab_wire.sym} 540 -240 0 0 {name=l10 sig_type=std_logic lab=off0}
 C {devices/lab_wire.sym} 740 -240 0 0 {name=l11 sig_type=std_logic lab=on0}
 T {line 0} 300 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 400 -300 0 0 {name=M9
+C {sky130_fd_pr/pfet3_01v8.sym} 400 -300 0 0 {name=M11
 L=0.5
 W=1
 body=vdd
@@ -254,7 +309,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 520 -300 0 0 {name=M10
+C {sky130_fd_pr/pfet3_01v8.sym} 520 -300 0 0 {name=M12
 L=0.5
 W=1
 body=vdd
@@ -269,7 +324,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 400 -180 0 0 {name=M11
+C {sky130_fd_pr/nfet3_01v8.sym} 400 -180 0 0 {name=M13
 L=0.5
 W=1
 body=vss
@@ -284,7 +339,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 400 -90 0 0 {name=M12
+C {sky130_fd_pr/nfet3_01v8.sym} 400 -90 0 0 {name=M14
 L=0.5
 W=1
 body=vss
@@ -299,7 +354,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 660 -300 0 0 {name=M13
+C {sky130_fd_pr/pfet3_01v8.sym} 660 -300 0 0 {name=M15
 L=0.5
 W=1
 body=vdd
@@ -314,7 +369,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 660 -180 0 0 {name=M14
+C {sky130_fd_pr/nfet3_01v8.sym} 660 -180 0 0 {name=M16
 L=0.5
 W=0.5
 body=vss
@@ -329,7 +384,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 780 230 0 0 {name=M15
+C {sky130_fd_pr/nfet3_01v8.sym} 780 230 0 0 {name=M17
 L=0.5
 W=4
 body=vss
@@ -344,7 +399,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 780 370 0 0 {name=M16
+C {sky130_fd_pr/nfet3_01v8.sym} 780 370 0 0 {name=M18
 L=0.5
 W=1
 body=vss
@@ -400,7 +455,7 @@ C {devices/opin.sym} 1530 300 0 0 {name=p8 lab=vbt1}
 C {devices/lab_wire.sym} 1190 -240 0 0 {name=l12 sig_type=std_logic lab=off1}
 C {devices/lab_wire.sym} 1390 -240 0 0 {name=l13 sig_type=std_logic lab=on1}
 T {line 1} 950 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1050 -300 0 0 {name=M17
+C {sky130_fd_pr/pfet3_01v8.sym} 1050 -300 0 0 {name=M19
 L=0.5
 W=1
 body=vdd
@@ -415,7 +470,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 1170 -300 0 0 {name=M18
+C {sky130_fd_pr/pfet3_01v8.sym} 1170 -300 0 0 {name=M20
 L=0.5
 W=1
 body=vdd
@@ -430,7 +485,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 1050 -180 0 0 {name=M19
+C {sky130_fd_pr/nfet3_01v8.sym} 1050 -180 0 0 {name=M21
 L=0.5
 W=1
 body=vss
@@ -445,7 +500,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 1050 -90 0 0 {name=M20
+C {sky130_fd_pr/nfet3_01v8.sym} 1050 -90 0 0 {name=M22
 L=0.5
 W=1
 body=vss
@@ -460,7 +515,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 1310 -300 0 0 {name=M21
+C {sky130_fd_pr/pfet3_01v8.sym} 1310 -300 0 0 {name=M23
 L=0.5
 W=1
 body=vdd
@@ -475,7 +530,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 1310 -180 0 0 {name=M22
+C {sky130_fd_pr/nfet3_01v8.sym} 1310 -180 0 0 {name=M24
 L=0.5
 W=0.5
 body=vss
@@ -490,7 +545,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 1430 230 0 0 {name=M23
+C {sky130_fd_pr/nfet3_01v8.sym} 1430 230 0 0 {name=M25
 L=0.5
 W=4
 body=vss
@@ -505,7 +560,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 1430 370 0 0 {name=M24
+C {sky130_fd_pr/nfet3_01v8.sym} 1430 370 0 0 {name=M26
 L=0.5
 W=1
 body=vss
@@ -561,7 +616,7 @@ C {devices/opin.sym} 2180 300 0 0 {name=p9 lab=vbt2}
 C {devices/lab_wire.sym} 1840 -240 0 0 {name=l14 sig_type=std_logic lab=off2}
 C {devices/lab_wire.sym} 2040 -240 0 0 {name=l15 sig_type=std_logic lab=on2}
 T {line 2} 1600 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1700 -300 0 0 {name=M25
+C {sky130_fd_pr/pfet3_01v8.sym} 1700 -300 0 0 {name=M27
 L=0.5
 W=1
 body=vdd
@@ -576,7 +631,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 1820 -300 0 0 {name=M26
+C {sky130_fd_pr/pfet3_01v8.sym} 1820 -300 0 0 {name=M28
 L=0.5
 W=1
 body=vdd
@@ -591,7 +646,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 1700 -180 0 0 {name=M27
+C {sky130_fd_pr/nfet3_01v8.sym} 1700 -180 0 0 {name=M29
 L=0.5
 W=1
 body=vss
@@ -606,7 +661,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 1700 -90 0 0 {name=M28
+C {sky130_fd_pr/nfet3_01v8.sym} 1700 -90 0 0 {name=M30
 L=0.5
 W=1
 body=vss
@@ -621,7 +676,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 1960 -300 0 0 {name=M29
+C {sky130_fd_pr/pfet3_01v8.sym} 1960 -300 0 0 {name=M31
 L=0.5
 W=1
 body=vdd
@@ -636,7 +691,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 1960 -180 0 0 {name=M30
+C {sky130_fd_pr/nfet3_01v8.sym} 1960 -180 0 0 {name=M32
 L=0.5
 W=0.5
 body=vss
@@ -651,7 +706,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 2080 230 0 0 {name=M31
+C {sky130_fd_pr/nfet3_01v8.sym} 2080 230 0 0 {name=M33
 L=0.5
 W=4
 body=vss
@@ -666,7 +721,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 2080 370 0 0 {name=M32
+C {sky130_fd_pr/nfet3_01v8.sym} 2080 370 0 0 {name=M34
 L=0.5
 W=1
 body=vss
