@@ -44,18 +44,19 @@ N -560 100 -560 160 {}
 N -460 -170 -460 -100 {}
 N -460 -100 -460 -60 {}
 N -460 -60 -460 -30 {}
-N -460 -60 -420 -60 {}
-N -420 -60 -360 -60 {}
-N -360 -60 -360 -30 {}
-N -420 -60 -420 0 {}
-N -420 0 -400 0 {}
+N -460 -60 -360 -60 {}
+N -360 -60 -300 -60 {}
+N -300 -60 -300 -30 {}
+N -360 -60 -360 0 {}
+N -360 0 -340 0 {}
 N -480 0 -500 0 {}
-N -460 30 -460 50 {}
-N -460 50 -420 50 {}
-N -420 50 -360 50 {}
-N -360 30 -360 50 {}
-N -460 80 -500 80 {}
-N -420 110 -420 160 {}
+N -460 30 -460 60 {}
+N -460 60 -380 60 {}
+N -380 60 -300 60 {}
+N -300 30 -300 60 {}
+N -380 60 -380 70 {}
+N -420 100 -460 100 {}
+N -380 130 -380 160 {}
 N -560 160 2180 160 {}
 N -460 -100 -220 -100 {}
 N -220 -100 -220 60 {}
@@ -75,22 +76,22 @@ C {devices/ipin.sym} -1300 -400 0 0 {name=p5 lab=bias_en}
 C {devices/ipin.sym} -460 -360 1 0 {name=p1 lab=iref}
 C {devices/opin.sym} 2180 160 0 0 {name=p6 lab=vbn}
 C {devices/lab_wire.sym} -960 -240 0 0 {name=l1 sig_type=std_logic lab=en_b}
-C {devices/lab_wire.sym} -300 -100 0 0 {name=l2 sig_type=std_logic lab=ref}
+C {devices/lab_wire.sym} -340 -100 0 0 {name=l2 sig_type=std_logic lab=ref}
 C {devices/lab_wire.sym} -140 -70 3 0 {name=l3 sig_type=std_logic lab=boost}
 C {devices/lab_pin.sym} -500 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -80 230 0 0 {name=l5 sig_type=std_logic lab=en_b}
 C {devices/capa.sym} -960 -210 0 0 {name=C1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -960 -180 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -300 -70 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -300 -40 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/capa.sym} -260 -70 0 0 {name=C2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} -260 -40 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 60 190 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 60 220 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -520 -300 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} -640 -30 3 0 {name=l20 sig_type=std_logic lab=replica}
 C {devices/lab_wire.sym} -640 50 3 0 {name=l21 sig_type=std_logic lab=foot}
-C {devices/lab_wire.sym} -420 50 0 0 {name=l22 sig_type=std_logic lab=sense}
+C {devices/lab_wire.sym} -380 60 0 0 {name=l22 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} -720 0 0 0 {name=l23 sig_type=std_logic lab=bias_en}
-C {devices/lab_pin.sym} -500 80 0 0 {name=l24 sig_type=std_logic lab=bias_en}
+C {devices/lab_pin.sym} -460 100 0 0 {name=l24 sig_type=std_logic lab=bias_en}
 C {sky130_fd_pr/res_high_po.sym} -460 -300 0 0 {name=R2
 W=0.35
 L=32
@@ -103,6 +104,34 @@ L=188
 model=res_high_po
 spiceprefix=X
 mult=1}
+T {long channels keep
+the ff_hot leakage low} -1260 -120 0 0 0.2 0.2 {layer=4}
+T {30 kOhm: 0.3 V at iref, so M9
+holds foot near the tails' 0.2 V} -370 -340 0 0 0.2 0.2 {layer=4}
+T {cascode: with R2 it holds foot
+at 0.16 to 0.22 V over the corners} -900 -150 0 0 0.2 0.2 {layer=4}
+T {cut-off at the foot of the stack,
+0.4 V of triode margin at 10 uA} -900 20 0 0 0.2 0.2 {layer=4}
+T {eleven tail units, so each
+tail unit carries iref/11} -920 150 0 0 0.2 0.2 {layer=4}
+T {R1 and the lvt diode M10 carry the
+lines' charging current; near the end
+R1 takes it alone, which damps the loop} -560 210 0 0 0.2 0.2 {layer=4}
+T {M4 opens the sense path in
+power-down, when ref is at vdd} -560 300 0 0 0.2 0.2 {layer=4}
+T {lvt, 20 times the
+current in M10} -110 110 0 0 0.2 0.2 {layer=4}
+T {header: no path from
+vdd in power-down} -120 -300 0 0 0.2 0.2 {layer=4}
+T {pulls vbn to vss
+in power-down} -110 300 0 0 0.2 0.2 {layer=4}
+T {pass: at most 2.1 kOhm at the corners
+pull-down: holds the line at vss} 880 340 0 0 0.2 0.2 {layer=4}
+T {logic: long channels
+for ff_hot leakage} 440 -50 0 0 0.2 0.2 {layer=4}
+T {At start-up ref sits at vdd, and M6 charges the lines with 20 times the current in M10
+until vbn is a few percent short of its final value. The diode then finishes alone.
+Every line settles within 1% in 0.34 to 0.56 us over the five corners with 35 pF of tail gate.} -1300 600 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet3_01v8.sym} -1100 -300 0 0 {name=M1
 L=0.5
 W=1
@@ -148,7 +177,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} -440 80 0 0 {name=M4
+C {sky130_fd_pr/nfet3_01v8.sym} -400 100 0 0 {name=M4
 L=0.5
 W=2
 body=vss
@@ -238,7 +267,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} -380 0 0 0 {name=M10
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -320 0 0 0 {name=M10
 L=1
 W=0.5
 body=vss
