@@ -4,3 +4,6 @@ append XSCHEM_LIBRARY_PATH :[file normalize [file dirname [info script]]]/cells
 set netlist_type spice
 set top_is_subckt 1
 set undo_type memory
+# Bus-notated instances netlist as XM1F_7_ and not XM1F[7], because ngspice cannot address
+# a device parameter (@m...[vds]) whose instance name holds brackets.
+set bus_replacement_char {__}
