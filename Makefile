@@ -18,6 +18,9 @@ build/spice/%.spice: cells/%.sch $(wildcard cells/*.sym) xschemrc
 	$(XSCHEM) -o build/spice -N $*.spice $< > build/spice/$*.log 2>&1
 	grep -qi '^\.subckt $* ' $@
 
+# gm_cell's netlist carries its own copies of eltp and cmfb
+build/spice/gm_cell.spice: cells/eltp.sch cells/cmfb.sch
+
 # Sequencer
 build/wake_seq/wake_seq.v: rtl/wake_seq.sv scripts/synth_wake_seq.tcl
 	@mkdir -p build/wake_seq

@@ -1,26 +1,57 @@
-gm_cell: Gm per side, DC transfer, HD3 and stack headroom at the signal peak
+gm_cell: Gm per side, HD3 and stack headroom at every trim code, from the corner's own unit current
 
 * parameters
 .param vcm=0.9 peak=0.15 tone=10k
 .csparam peakv={peak}
 .csparam tonev={tone}
+.csparam vddv={vdd}
 
-* bias fixture: one diode-connected unit per bias line, each fed 2.2 uA
-ibn vdd vbn 2.2u
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=11 l=7 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
-+ nrd=0.026 nrs=0.026 sa=0 sb=0 sd=0
-ibncm vdd vbn_cm 2.2u
-xbncm vbn_cm vbn_cm 0 0 sky130_fd_pr__nfet_01v8 w=11 l=7 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
-+ nrd=0.026 nrs=0.026 sa=0 sb=0 sd=0
-ibp vbp 0 2.2u
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* supply and 10 uA reference
+vdd vdd 0 {vdd}
+vrefsup refsup 0 {vdd}
+irefmaster refgate 0 10u
+xrefm refgate refgate refsup refsup sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xrefo vbn refgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 + nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 
-* sources
-vdd vdd 0 {vdd}
+* bias stand-in: 10 uA into a diode of 11 tail units, so each unit carries iref/11
+xbd0 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
+xbd1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
+xbd2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
+xbd3 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
+xbd4 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
+xbd5 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
+xbd6 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
+xbd7 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
+xbd8 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
+xbd9 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
+xbd10 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
+
+* trim lines: a pass switch to vbn and a pull-down, driven through 1 kOhm
+xsw0 vbn t0 vbt0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xsw1 vbn t1 vbt1 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xsw2 vbn t2 vbt2 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xpd0 vbt0 tb0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xpd1 vbt1 tb1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xpd2 vbt2 tb2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+vt0 t0s 0 0
+vt1 t1s 0 0
+vt2 t2s 0 0
+vtb0 tb0s 0 0
+vtb1 tb1s 0 0
+vtb2 tb2s 0 0
+rt0 t0s t0 1k
+rt1 t1s t1 1k
+rt2 t2s t2 1k
+rtb0 tb0s tb0 1k
+rtb1 tb1s tb1 1k
+rtb2 tb2s tb2 1k
+
+* input through 1 kOhm per side
 vcm cm 0 {vcm}
 * The inverted half follows sp through a bench VCVS, so one sweep moves both inputs.
-vhalf sp swing dc 0
+vhalf sp swing dc 0 ac 1
 vtone swing cm dc 0 sin(0 {peak/2} {tone})
 ehalf sn cm sp cm -1
 rsp sp inp 1k
@@ -31,72 +62,192 @@ vocm ocm 0 {vcm}
 vsensep outp ocm 0
 vsensen outn ocm 0
 
-* DUT, with the CMFB reference on the input pins as in the first integrator
-xdut inp inn outp outn inp inn vbn vbp vbn_cm vdd 0 gm_cell
+* DUT on its own supply source, with the CMFB reference on the input pins as in the first integrator
+vdda vdda 0 {vdd}
+xdut inp inn outp outn inp inn vbn vbt0 vbt1 vbt2 vdda 0 gm_cell
 
 * control
 .control
-
-* transfer, vd from -300 mV to +300 mV
-dc vhalf -0.15 0.15 0.0025
-let vd = v(sp, sn)
-let ip = i(vsensep)
-let in = i(vsensen)
-let center = floor(length(vd)/2)
-let gmp = 1e6*(ip[center+1] - ip[center-1])/(vd[center+1] - vd[center-1])
-let gmn = 1e6*(in[center+1] - in[center-1])/(vd[center+1] - vd[center-1])
-set gmp_text = $&gmp
-set gmn_text = $&gmn
-setscale vd
-wrdata gm_cell_dc.txt ip in
-
-* third harmonic over one period, after one period of settling
-let period = 1/tonev
-let step = period/500
-let stop = 2*period - step
-tran $&step $&stop $&period $&step
-linearize i(vsensep) i(vsensen)
-let id = i(vsensep) - i(vsensen)
-let phase = 2*pi*tonev*time
-let h1 = sqrt(mean(id*sin(phase))^2 + mean(id*cos(phase))^2)
-let h3 = sqrt(mean(id*sin(3*phase))^2 + mean(id*cos(3*phase))^2)
-let hd3 = 20*log10(h3/h1)
-set hd3_text = $&hd3
-
-* smallest Vds - Vdsat over pairs, tails and mirrors at both DC peaks
+set num_threads=1
+set hd3_text = -200
 set margin_text = 1000
-foreach sign 1 -1
-  let level = $sign*peakv/2
-  alter vhalf dc = $&level
-  op
-  let worst = 1
-  foreach dev xm1 xm2 xm3 xm4
-    let m = @m.xdut.xeltp.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xeltp.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    if m < worst
-      let worst = m
+set mirror_text = 1000
+set gate_text = 10000
+set cmfb_text = 1000
+set flat_text = 0
+set phase_text = 0
+
+foreach code 0 1 2 3 4 5 6 7
+
+  * trim lines for this code
+  let b0 = $code - 2*floor($code/2)
+  let b1 = floor($code/2) - 2*floor($code/4)
+  let b2 = floor($code/4)
+  let on0 = vddv*b0
+  let on1 = vddv*b1
+  let on2 = vddv*b2
+  let off0 = vddv - on0
+  let off1 = vddv - on1
+  let off2 = vddv - on2
+  alter vt0 dc = $&on0
+  alter vt1 dc = $&on1
+  alter vt2 dc = $&on2
+  alter vtb0 dc = $&off0
+  alter vtb1 dc = $&off1
+  alter vtb2 dc = $&off2
+  set bit0 = $&b0
+  set bit1 = $&b1
+  set bit2 = $&b2
+
+  * third harmonic over one period, after one period of settling
+  alter vhalf dc = 0
+  let period = 1/tonev
+  let step = period/500
+  let stop = 2*period - step
+  tran $&step $&stop $&period $&step
+  linearize i(vsensep) i(vsensen)
+  let id = i(vsensep) - i(vsensen)
+  let phase = 2*pi*tonev*time
+  let h1 = sqrt(mean(id*sin(phase))^2 + mean(id*cos(phase))^2)
+  let h3 = sqrt(mean(id*sin(3*phase))^2 + mean(id*cos(3*phase))^2)
+  let hd3 = 20*log10(h3/h1)
+  echo "code $code: hd3 $&hd3 dBc"
+  if hd3 > $hd3_text
+    set hd3_text = $&hd3
+  end
+
+  * Gm per side and supply current at mid-scale
+  if $code eq 4
+    dc vhalf -0.15 0.15 0.0025
+    let vd = v(sp, sn)
+    let ip = i(vsensep)
+    let in = i(vsensen)
+    let center = floor(length(vd)/2)
+    let gmp = 1e6*(ip[center+1] - ip[center-1])/(vd[center+1] - vd[center-1])
+    let gmn = 1e6*(in[center+1] - in[center-1])/(vd[center+1] - vd[center-1])
+    let idd = -1e6*i(vdda)[center]
+    let icm = 1e9*(ip[center] + in[center])/2
+    set gmp_text = $&gmp
+    set gmn_text = $&gmn
+    set idd_text = $&idd
+    set icm_text = $&icm
+  end
+
+  * flatness to 2.5 MHz and excess phase at 250 kHz (point 24), at the extreme codes
+  let ends = abs($code - 3.5)
+  if ends > 3
+    ac dec 10 1k 2.6meg
+    foreach out vsensep vsensen
+      let g = i($out)/v(sp, sn)
+      let db = 20*log10(abs(g)/abs(g[0]))
+      let dev = vecmax(abs(db))
+      let ph = abs(180/pi*(cph(g[24]) - cph(g[0])))
+      if dev > $flat_text
+        set flat_text = $&dev
+      end
+      if ph > $phase_text
+        set phase_text = $&ph
+      end
     end
   end
-  foreach dev xm5 xm6 xm7 xm8 xm9 xm10 xm11 xm12 xm19 xm20
-    let m = @m.xdut.xeltp.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xeltp.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
-    if m < worst
-      let worst = m
+
+  * Vds - Vdsat at both DC peaks: input stack of the slices that are on, copy mirror and PMOS mirrors
+  foreach sign 1 -1
+    let level = $sign*peakv/2
+    alter vhalf dc = $&level
+    op
+    set lvt = ( xm1f_0_ xm2f_0_ xm3f_0_ xm4f_0_ )
+    set nfet = ( xm5f_0_ xm6f_0_ xm19 xm20 )
+    if $bit0 eq 1
+      set lvt = ( $lvt xm1t0 xm2t0 xm3t0 xm4t0 )
+      set nfet = ( $nfet xm5t0 xm6t0 )
+    end
+    if $bit1 eq 1
+      set lvt = ( $lvt xm1t1_0_ xm2t1_0_ xm3t1_0_ xm4t1_0_ )
+      set nfet = ( $nfet xm5t1_0_ xm6t1_0_ )
+    end
+    if $bit2 eq 1
+      set lvt = ( $lvt xm1t2_0_ xm2t2_0_ xm3t2_0_ xm4t2_0_ )
+      set nfet = ( $nfet xm5t2_0_ xm6t2_0_ )
+    end
+    let worst = 1
+    foreach dev $lvt
+      let m = @m.xdut.xeltp.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xeltp.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      if m < worst
+        let worst = m
+      end
+    end
+    foreach dev $nfet
+      let m = @m.xdut.xeltp.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xeltp.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+      if m < worst
+        let worst = m
+      end
+    end
+    let mirror = 1
+    foreach dev xm13 xm14 xm15 xm16 xm17 xm18
+      let m = @m.xdut.xeltp.{$dev}.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xeltp.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
+      if m < mirror
+        let mirror = m
+      end
+    end
+    if mirror < worst
+      let worst = mirror
+    end
+    let worst_mv = 1e3*worst
+    if worst_mv < $margin_text
+      set margin_text = $&worst_mv
+    end
+    if $code eq 7
+      let mirror_mv = 1e3*mirror
+      if mirror_mv < $mirror_text
+        set mirror_text = $&mirror_mv
+      end
+      foreach node xdut.xeltp.mirror1 xdut.xeltp.mirror2 xdut.xcmfb.refgate xdut.xcmfb.xgate
+        let gate_mv = 1e3*v($node)
+        if gate_mv < $gate_text
+          set gate_text = $&gate_mv
+        end
+      end
+    end
+
+    * the CMFB's own devices, for its correction range
+    let cmfb = 1
+    foreach dev xm1 xm2 xm3 xm4
+      let m = @m.xdut.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      if m < cmfb
+        let cmfb = m
+      end
+    end
+    foreach dev xm5f_0_ xm6f_0_ xm18 xm19 xm20
+      let m = @m.xdut.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+      if m < cmfb
+        let cmfb = m
+      end
+    end
+    foreach dev xm7_0_ xm11 xm12 xm13_0_ xm17
+      let m = @m.xdut.xcmfb.{$dev}.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcmfb.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
+      if m < cmfb
+        let cmfb = m
+      end
+    end
+    let cmfb_mv = 1e3*cmfb
+    if cmfb_mv < $cmfb_text
+      set cmfb_text = $&cmfb_mv
     end
   end
-  foreach dev xm13 xm14 xm15 xm16 xm17 xm18
-    let m = @m.xdut.xeltp.{$dev}.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xeltp.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
-    if m < worst
-      let worst = m
-    end
-  end
-  let worst_mv = 1e3*worst
-  if worst_mv < $margin_text
-    set margin_text = $&worst_mv
-  end
+  alter vhalf dc = 0
 end
 
 echo "gm_p_us = $gmp_text"
 echo "gm_n_us = $gmn_text"
 echo "hd3_dbc = $hd3_text"
 echo "margin_mv = $margin_text"
+echo "mirror_margin_mv = $mirror_text"
+echo "mirror_gate_mv = $gate_text"
+echo "cmfb_margin_mv = $cmfb_text"
+echo "gm_flat_db = $flat_text"
+echo "excess_phase_deg = $phase_text"
+echo "idd_ua = $idd_text"
+echo "icm_na = $icm_text"
 .endc
 .end

@@ -33,8 +33,8 @@ C {devices/lab_wire.sym} 400 -660 0 0 {name=l2 sig_type=std_logic lab=refsum}
 
 T {difference pairs} 60 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 100 -500 0 0 {name=M1
-L=3
-W=6
+L=2
+W=12
 body=vss
 nf=1
 mult=1
@@ -48,8 +48,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 260 -500 0 1 {name=M2
-L=3
-W=6
+L=2
+W=12
 body=vss
 nf=1
 mult=1
@@ -63,8 +63,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 500 -500 0 0 {name=M3
-L=3
-W=6
+L=2
+W=12
 body=vss
 nf=1
 mult=1
@@ -78,8 +78,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 660 -500 0 1 {name=M4
-L=3
-W=6
+L=2
+W=12
 body=vss
 nf=1
 mult=1
@@ -118,8 +118,8 @@ the 75 mV that each side swings against its reference} 720 -480 0 0 0.2 0.2 {lay
 
 T {tails, half tail units} 60 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 60 -340 0 0 {name=M5F[7:0]
-L=6
-W=2.5
+L=2
+W=13.5
 body=vss
 nf=1
 mult=1
@@ -133,8 +133,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 160 -340 0 0 {name=M5T0
-L=6
-W=2.5
+L=2
+W=13.5
 body=vss
 nf=1
 mult=1
@@ -148,8 +148,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 260 -340 0 0 {name=M5T1[1:0]
-L=6
-W=2.5
+L=2
+W=13.5
 body=vss
 nf=1
 mult=1
@@ -163,8 +163,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 360 -340 0 0 {name=M5T2[3:0]
-L=6
-W=2.5
+L=2
+W=13.5
 body=vss
 nf=1
 mult=1
@@ -178,8 +178,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 460 -340 0 0 {name=M6F[7:0]
-L=6
-W=2.5
+L=2
+W=13.5
 body=vss
 nf=1
 mult=1
@@ -193,8 +193,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 560 -340 0 0 {name=M6T0
-L=6
-W=2.5
+L=2
+W=13.5
 body=vss
 nf=1
 mult=1
@@ -208,8 +208,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 660 -340 0 0 {name=M6T1[1:0]
-L=6
-W=2.5
+L=2
+W=13.5
 body=vss
 nf=1
 mult=1
@@ -223,8 +223,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 760 -340 0 0 {name=M6T2[3:0]
-L=6
-W=2.5
+L=2
+W=13.5
 body=vss
 nf=1
 mult=1
@@ -274,7 +274,7 @@ so each pair carries half an ELTP pair's current and each output can be correcte
 by half the ELTP branch current} 820 -340 0 0 0.2 0.2 {layer=4}
 
 T {PMOS mirrors, four units against one} 180 -1060 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 180 -1000 0 0 {name=M7[3:0]
+C {sky130_fd_pr/pfet3_01v8.sym} 180 -1000 0 0 {name=M7[7:0]
 L=4
 W=4
 body=vdd
@@ -319,7 +319,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 560 -1000 0 0 {name=M13[3:0]
+C {sky130_fd_pr/pfet3_01v8.sym} 560 -1000 0 0 {name=M13[7:0]
 L=4
 W=4
 body=vdd
@@ -394,8 +394,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 20 -900 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -100 -770 0 0 {name=M23
-L=6
-W=2.5
+L=2
+W=6.75
 body=vss
 nf=1
 mult=1
@@ -433,8 +433,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -900 0 0 {name=C2 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 880 -770 0 0 {name=M24
-L=6
-W=2.5
+L=2
+W=6.75
 body=vss
 nf=1
 mult=1

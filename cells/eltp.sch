@@ -93,8 +93,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 100 -600 0 0 {name=M5F[7:0]
-L=6
-W=5
+L=2
+W=13.5
 body=vss
 nf=1
 mult=1
@@ -108,8 +108,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 340 -600 0 0 {name=M6F[7:0]
-L=6
-W=5
+L=2
+W=13.5
 body=vss
 nf=1
 mult=1
@@ -152,8 +152,9 @@ C {devices/lab_wire.sym} 90 -740 0 0 {name=l4 sig_type=std_logic lab=tail1f}
 C {devices/lab_wire.sym} 330 -740 0 0 {name=l5 sig_type=std_logic lab=tail2f}
 T {M1 to M4: lvt 0.9/12 per finger at iref/22 (0.45 uA),
 3.7 uS each, so 10.8 slices give Gm 20 uS per side} 0 -1030 0 0 0.2 0.2 {layer=4}
-T {M5, M6: the tail unit, nfet 5/6 at iref/11,
-the same device as the bias diode} 40 -470 0 0 0.2 0.2 {layer=4}
+T {M5, M6: the tail unit, nfet 13.5/2 at iref/11, the same device as
+the bias diode. W/L 6.75 keeps Vdsat near 70 mV at ss_hot, so the
+tails stay 50 mV out of triode at the signal peak} 40 -470 0 0 0.2 0.2 {layer=4}
 
 T {trim bit 0: 1 slice on vbt0} 560 -1060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 600 -800 0 0 {name=M1T0
@@ -217,8 +218,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 660 -600 0 0 {name=M5T0
-L=6
-W=5
+L=2
+W=13.5
 body=vss
 nf=1
 mult=1
@@ -232,8 +233,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 900 -600 0 0 {name=M6T0
-L=6
-W=5
+L=2
+W=13.5
 body=vss
 nf=1
 mult=1
@@ -337,8 +338,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 1220 -600 0 0 {name=M5T1[1:0]
-L=6
-W=5
+L=2
+W=13.5
 body=vss
 nf=1
 mult=1
@@ -352,8 +353,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 1460 -600 0 0 {name=M6T1[1:0]
-L=6
-W=5
+L=2
+W=13.5
 body=vss
 nf=1
 mult=1
@@ -457,8 +458,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 1780 -600 0 0 {name=M5T2[3:0]
-L=6
-W=5
+L=2
+W=13.5
 body=vss
 nf=1
 mult=1
@@ -472,8 +473,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 2020 -600 0 0 {name=M6T2[3:0]
-L=6
-W=5
+L=2
+W=13.5
 body=vss
 nf=1
 mult=1
@@ -523,8 +524,8 @@ N 720 -1450 720 -1500 {lab=vdd}
 N 1120 -1450 1120 -1500 {lab=vdd}
 N 1320 -1450 1320 -1500 {lab=vdd}
 C {sky130_fd_pr/pfet3_01v8.sym} 100 -1420 0 0 {name=M13
-L=4
-W=16
+L=5
+W=12
 body=vdd
 nf=1
 mult=1
@@ -538,8 +539,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8.sym} 300 -1420 0 0 {name=M14
-L=4
-W=16
+L=5
+W=12
 body=vdd
 nf=1
 mult=1
@@ -553,8 +554,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8.sym} 500 -1420 0 0 {name=M15
-L=4
-W=16
+L=5
+W=12
 body=vdd
 nf=1
 mult=1
@@ -568,8 +569,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8.sym} 700 -1420 0 0 {name=M16
-L=4
-W=16
+L=5
+W=12
 body=vdd
 nf=1
 mult=1
@@ -583,8 +584,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8.sym} 1100 -1420 0 0 {name=M17
-L=4
-W=16
+L=5
+W=12
 body=vdd
 nf=1
 mult=1
@@ -598,8 +599,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8.sym} 1300 -1420 0 0 {name=M18
-L=4
-W=16
+L=5
+W=12
 body=vdd
 nf=1
 mult=1
@@ -637,14 +638,14 @@ N 1320 -1160 2600 -1160 {lab=outn}
 C {devices/lab_wire.sym} 400 -1240 0 0 {name=l12 sig_type=std_logic lab=mirror1}
 C {devices/lab_wire.sym} 1200 -1240 0 0 {name=l13 sig_type=std_logic lab=mirror2}
 C {devices/lab_wire.sym} 2000 -1080 0 0 {name=l14 sig_type=std_logic lab=copy}
-T {M13 to M18: pfet 16/4, 64 um2 for matching. At 15 slices
-and ss_hot Vsdsat is about 0.23 V, which leaves M16 over
-100 mV above the copy diode and the copies to outp, outn
-and mid over 0.4 V with the outputs at their peak} 1380 -1480 0 0 0.2 0.2 {layer=4}
+T {M13 to M18: pfet 12/5, 60 um2 for matching. W/L 2.4 keeps the
+mirror gate above 0.15 V at the code 7 peak at ss_cold, so the
+follower's sink stays saturated, and no more gm than that
+because the mirror is the second noise source after the inputs} 1380 -1480 0 0 0.2 0.2 {layer=4}
 
 T {level shift of the M1 branch} -220 -1380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -60 -1300 0 1 {name=M21
-L=4
+L=1
 W=2
 body=vss
 nf=1
@@ -658,10 +659,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20 -1270 0 0 {name=C1 model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} -100 -1150 0 0 {name=M23
-L=6
-W=2.5
+L=2
+W=13.5
 body=vss
 nf=1
 mult=1
@@ -682,9 +682,21 @@ N -80 -1120 -80 -1090 {lab=vss}
 C {devices/lab_pin.sym} -160 -1150 0 0 {name=l15 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} -80 -1090 0 0 {name=l16 sig_type=std_logic lab=vss}
 
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1340 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 -1270 0 0 {name=R1
+L=148
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+N 120 -1370 200 -1370 {lab=drain1}
+N 200 -1310 200 -1300 {lab=damp1}
+C {devices/lab_wire.sym} 200 -1310 0 0 {name=l36 sig_type=std_logic lab=damp1}
+N 180 -1270 160 -1270 {lab=vss}
+C {devices/lab_pin.sym} 160 -1270 0 0 {name=l34 sig_type=std_logic lab=vss}
+
 T {level shift of the M2 branch} 780 -1380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 940 -1300 0 1 {name=M22
-L=4
+L=1
 W=2
 body=vss
 nf=1
@@ -698,10 +710,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -1270 0 0 {name=C2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 900 -1150 0 0 {name=M24
-L=6
-W=2.5
+L=2
+W=13.5
 body=vss
 nf=1
 mult=1
@@ -721,20 +732,33 @@ N 880 -1150 840 -1150 {lab=vbn}
 N 920 -1120 920 -1090 {lab=vss}
 C {devices/lab_pin.sym} 840 -1150 0 0 {name=l17 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 920 -1090 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {M21, M22: lvt 2/4 followers hold each mirror
-gate about 0.5 V below its drain, so M1 and M2
-keep their drains near 0.9 V at 1.71 V} -220 -1060 0 0 0.2 0.2 {layer=4}
-T {M23, M24: half a tail unit (2.5/6) on vbn,
-about 0.45 uA at every code} 380 -1180 0 0 0.2 0.2 {layer=4}
-T {C1 33 x 33 (2.2 pF), C2 24 x 24 (1.2 pF):
-about 1.5 times the gate capacitance of
-their mirrors, so the gates follow the
-drains above the followers' bandwidth} 1380 -1360 0 0 0.2 0.2 {layer=4}
+T {M21, M22: lvt 2/1 followers hold each mirror gate
+about 0.6 V below its drain, so M1 and M2 keep their
+drains near 1.1 V. Short and at a whole unit current,
+so they drive the 1.2 pF of mirror gates well past 2.5 MHz} -220 -1060 0 0 0.2 0.2 {layer=4}
+T {M23, M24: one tail unit on vbn,
+0.9 uA at every code} 380 -1180 0 0 0.2 0.2 {layer=4}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 -1340 0 0 {name=C2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1180 -1270 0 0 {name=R2
+L=148
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+N 1120 -1370 1180 -1370 {lab=drain2}
+N 1180 -1310 1180 -1300 {lab=damp2}
+C {devices/lab_wire.sym} 1180 -1310 0 0 {name=l37 sig_type=std_logic lab=damp2}
+N 1160 -1270 1140 -1270 {lab=vss}
+C {devices/lab_pin.sym} 1140 -1270 0 0 {name=l35 sig_type=std_logic lab=vss}
+T {C1, C2 25 x 25 (1.25 pF) in series with R1, R2 (res_high_po, 150 kOhm):
+they damp the follower loops, and the resistor keeps the capacitor
+from lifting Gm near 3 MHz. Without them the follower loops ring
+and break into a relaxation oscillation} 1380 -1300 0 0 0.2 0.2 {layer=4}
 
 T {copy of the M1 branch into outn} 2200 -1200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2340 -1020 0 1 {name=M19
-L=12
-W=2
+L=8
+W=2.5
 body=vss
 nf=1
 mult=1
@@ -748,8 +772,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 2460 -1020 0 0 {name=M20
-L=12
-W=2
+L=8
+W=2.5
 body=vss
 nf=1
 mult=1
@@ -768,10 +792,11 @@ N 2320 -1080 2320 -1050 {lab=copy}
 N 2480 -1050 2480 -1160 {lab=outn}
 N 2320 -990 2320 -500 {lab=vss}
 N 2480 -990 2480 -500 {lab=vss}
-T {M19, M20: nfet 2/12, about twice the first
-cut's overdrive (0.44 V at tt), so half its gm
-and noise current, and Vds - Vdsat still about
-0.2 V at 15 slices at ss_hot} 2200 -1300 0 0 0.2 0.2 {layer=4}
+T {M19, M20: nfet 2.5/8, W/L 0.31 for about 0.3 V of
+overdrive at tt (less gm and noise current than the first
+cut's 4/8) with room for M16 at the code 7 peak at ss_hot.
+Short, so the copy pole stays above 10 MHz and outn keeps
+its excess phase under 2 deg at ss_hot} 2200 -1300 0 0 0.2 0.2 {layer=4}
 
 T {estimated wire loads} 0 -400 0 0 0.3 0.3 {}
 C {devices/capa.sym} 0 -300 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
