@@ -6,9 +6,9 @@ V {}
 S {}
 E {}
 T {Common-mode feedback: differential-difference pairs compare (xp+xn)/2 with (refp+refn)/2} -100 -1240 0 0 0.4 0.4 {}
-T {A quarter of each pair sum is returned to xp and xn, as sources from refsum and as sinks from xsum.
-The tails sit on the ELTP's four bias lines in groups of 8, 1, 2 and 4 half units, so the correction
-range stays at half the ELTP branch current at every code. The sense gates go straight to xp and xn.} -100 -1200 0 0 0.25 0.25 {layer=4}
+T {An eighth of each pair sum is returned to xp and xn, as sources from refsum and as sinks from xsum.
+Each pair's tail is 8 + code tail units on the ELTP's four bias lines, so the correction range stays
+at half the ELTP branch current per side at every code. The sense gates go straight to xp and xn.} -100 -1200 0 0 0.25 0.25 {layer=4}
 C {devices/iopin.sym} -100 -1100 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -100 -160 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 1240 -720 0 0 {name=p3 lab=xp}
@@ -112,11 +112,11 @@ N 280 -500 300 -500 {lab=refp}
 N 300 -500 300 -560 {lab=refp}
 N 680 -500 700 -500 {lab=refn}
 N 700 -500 700 -590 {lab=refn}
-T {M1 to M4: lvt 6/3, about 0.1 V overdrive at 11 slices,
-so the tails keep 0.2 V and the pairs stay linear over
-the 75 mV that each side swings against its reference} 720 -480 0 0 0.2 0.2 {layer=4}
+T {M1 to M4: lvt 12/2, about 0.1 V overdrive at 11 slices,
+so the tails keep over 0.2 V of margin and the pairs stay
+linear over the 75 mV that each side swings against its reference} 720 -480 0 0 0.2 0.2 {layer=4}
 
-T {tails, half tail units} 60 -420 0 0 0.3 0.3 {}
+T {tails, one tail unit per slice} 60 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 60 -340 0 0 {name=M5F[7:0]
 L=2
 W=13.5
@@ -269,11 +269,12 @@ N 440 -340 440 -290 {lab=vbn}
 N 540 -340 540 -260 {lab=vbt0}
 N 640 -340 640 -230 {lab=vbt1}
 N 740 -340 740 -200 {lab=vbt2}
-T {M5, M6: half tail units (2.5/6 on the ELTP's 5/6 unit), 8 + code per pair,
-so each pair carries half an ELTP pair's current and each output can be corrected
-by half the ELTP branch current} 820 -340 0 0 0.2 0.2 {layer=4}
+T {M5, M6: the ELTP's tail unit (13.5/2), 8 + code per pair in the same groups,
+so each CMFB pair carries what an ELTP pair carries and each output can be
+corrected by half the ELTP branch current. Same W/L as the unit, so the
+current ratio to the bias diode holds at every corner} 820 -340 0 0 0.2 0.2 {layer=4}
 
-T {PMOS mirrors, four units against one} 180 -1060 0 0 0.3 0.3 {}
+T {PMOS mirrors, eight units against one} 180 -1060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 180 -1000 0 0 {name=M7[7:0]
 L=4
 W=4
@@ -373,9 +374,10 @@ N 360 -970 360 -720 {lab=xp}
 N 460 -970 460 -760 {lab=xn}
 N 580 -970 580 -620 {lab=xsum}
 N 720 -970 720 -560 {lab=sink}
-T {M7, M11 to M13, M17: pfet unit 4/4, 1.7 uA per unit at 15 slices
-(the density of the ELTP mirror), so the sources at xp and xn keep
-0.4 V of Vsd - Vsdsat at the output peak at ss_hot} 940 -1060 0 0 0.2 0.2 {layer=4}
+T {M7, M11 to M13, M17: pfet unit 4/4, 1.7 uA per unit at 15 slices,
+below the ELTP mirror's density, so refgate and xgate stay well
+above 0.15 V and the sources at xp and xn keep 0.4 V of
+Vsd - Vsdsat at the output peak at ss_hot} 940 -1060 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -60 -930 0 1 {name=M21
 L=4
@@ -454,10 +456,10 @@ N 860 -770 840 -770 {lab=vbn}
 N 900 -740 900 -710 {lab=vss}
 C {devices/lab_pin.sym} 840 -770 0 0 {name=l9 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 900 -710 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {M21, M22: lvt 2/4 followers, each mirror gate about 0.5 V below its drain.
-M23, M24: half tail units on vbn, about 0.45 uA at every code.
-C1 16 x 16, C2 15 x 15: about the gate capacitance of each mirror,
-to damp the follower loops} 940 -880 0 0 0.2 0.2 {layer=4}
+T {M21, M22: lvt 2/4 followers, each mirror gate about 0.6 V below its drain.
+M23, M24: half tail units (6.75/2) on vbn, about 0.45 uA at every code.
+C1 16 x 16, C2 15 x 15: about half the gate capacitance of each mirror,
+to damp the follower loops. The CM loop keeps over 84 deg of phase margin} 940 -880 0 0 0.2 0.2 {layer=4}
 
 T {x-side current as sinks at xp and xn} 880 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 900 -500 0 0 {name=M18

@@ -150,8 +150,9 @@ N 300 -600 320 -600 {lab=vbn}
 N 40 -540 -40 -540 {lab=vbn}
 C {devices/lab_wire.sym} 90 -740 0 0 {name=l4 sig_type=std_logic lab=tail1f}
 C {devices/lab_wire.sym} 330 -740 0 0 {name=l5 sig_type=std_logic lab=tail2f}
-T {M1 to M4: lvt 0.9/12 per finger at iref/22 (0.45 uA),
-3.7 uS each, so 10.8 slices give Gm 20 uS per side} 0 -1030 0 0 0.2 0.2 {layer=4}
+T {M1 to M4: lvt 0.9/12 per finger at iref/22 (0.45 uA), about 3.6 uS
+each with the real tails, so 11 slices give Gm 19.6 uS per side at tt
+and codes 0 to 7 cover ff_cold to ss_hot. Vov 0.23 V at tt} 0 -1030 0 0 0.2 0.2 {layer=4}
 T {M5, M6: the tail unit, nfet 13.5/2 at iref/11, the same device as
 the bias diode. W/L 6.75 keeps Vdsat near 70 mV at ss_hot, so the
 tails stay 50 mV out of triode at the signal peak} 40 -470 0 0 0.2 0.2 {layer=4}
