@@ -6,56 +6,21 @@ gm_cell: Gm per side, HD3 and stack headroom at every trim code, from the corner
 .csparam tonev={tone}
 .csparam vddv={vdd}
 
-* supply and 10 uA reference
-vdd vdd 0 {vdd}
-vrefsup refsup 0 {vdd}
-irefmaster refgate 0 10u
-xrefm refgate refgate refsup refsup sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-xrefo vbn refgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+* supply, 10 uA reference, and the trim pins through 1 kOhm (the control section sets the code)
+.param code=0
+.include supply_fixture.inc
 
-* bias stand-in: 10 uA into a diode of 11 tail units, so each unit carries iref/11
-xbd0 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
-xbd1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
-xbd2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
-xbd3 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
-xbd4 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
-xbd5 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
-xbd6 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
-xbd7 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
-xbd8 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
-xbd9 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
-xbd10 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=13.5 l=2 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 nrd=0.0215 nrs=0.0215 sa=0 sb=0 sd=0
+* bias cell, enabled through 1 kOhm
+vbe bes 0 {vdd}
+rbe bes bias_en 1k
+xbias iref trim0 trim1 trim2 bias_en vbn vbt0 vbt1 vbt2 vdd 0 bias
 
-* trim lines: a pass switch to vbn and a pull-down, driven through 1 kOhm
-xsw0 vbn t0 vbt0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-xsw1 vbn t1 vbt1 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-xsw2 vbn t2 vbt2 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-xpd0 vbt0 tb0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-xpd1 vbt1 tb1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-xpd2 vbt2 tb2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-vt0 t0s 0 0
-vt1 t1s 0 0
-vt2 t2s 0 0
-vtb0 tb0s 0 0
-vtb1 tb1s 0 0
-vtb2 tb2s 0 0
-rt0 t0s t0 1k
-rt1 t1s t1 1k
-rt2 t2s t2 1k
-rtb0 tb0s tb0 1k
-rtb1 tb1s tb1 1k
-rtb2 tb2s tb2 1k
-
-* input through 1 kOhm per side
+* input at the common mode, through the fixture's 1 kOhm per side
 vcm cm 0 {vcm}
 * The inverted half follows sp through a bench VCVS, so one sweep moves both inputs.
 vhalf sp swing dc 0 ac 1
 vtone swing cm dc 0 sin(0 {peak/2} {tone})
 ehalf sn cm sp cm -1
-rsp sp inp 1k
-rsn sn inn 1k
 
 * outputs held at the common mode, so the CM loop is open and the sense sources read the currents
 vocm ocm 0 {vcm}
@@ -79,22 +44,16 @@ set phase_text = 0
 
 foreach code 0 1 2 3 4 5 6 7
 
-  * trim lines for this code
+  * trim pins for this code
   let b0 = $code - 2*floor($code/2)
   let b1 = floor($code/2) - 2*floor($code/4)
   let b2 = floor($code/4)
   let on0 = vddv*b0
   let on1 = vddv*b1
   let on2 = vddv*b2
-  let off0 = vddv - on0
-  let off1 = vddv - on1
-  let off2 = vddv - on2
   alter vt0 dc = $&on0
   alter vt1 dc = $&on1
   alter vt2 dc = $&on2
-  alter vtb0 dc = $&off0
-  alter vtb1 dc = $&off1
-  alter vtb2 dc = $&off2
   set bit0 = $&b0
   set bit1 = $&b1
   set bit2 = $&b2
