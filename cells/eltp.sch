@@ -733,12 +733,11 @@ N 880 -1150 840 -1150 {lab=vbn}
 N 920 -1120 920 -1090 {lab=vss}
 C {devices/lab_pin.sym} 840 -1150 0 0 {name=l17 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 920 -1090 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {M21, M22: lvt 2/1 followers hold each mirror gate
-about 0.6 V below its drain, so M1 and M2 keep their
-drains near 1.1 V. Short and at a whole unit current,
-so they drive the 1.2 pF of mirror gates well past 2.5 MHz} -220 -1060 0 0 0.2 0.2 {layer=4}
-T {M23, M24: one tail unit on vbn,
-0.9 uA at every code} 380 -1180 0 0 0.2 0.2 {layer=4}
+T {M21, M22: lvt 2/1 followers hold each mirror gate about 0.6 V
+below its drain, so M1 and M2 keep their drains near 1.1 V.
+Short and at a whole unit current, so they drive the 1.2 pF
+of mirror gates well past 2.5 MHz.
+M23, M24: one tail unit on vbn, 0.9 uA at every code} 340 -1215 0 0 0.2 0.2 {layer=4}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 -1340 0 0 {name=C2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1180 -1270 0 0 {name=R2
