@@ -120,29 +120,27 @@ halfway between two codes is at most 6.1% off at the bottom and 3.3% at the top.
 Unit slice
 ----------
 
+The plan was reviewed before it was simulated (T-1 to T-6 in the design review). The sizes
+below are the ones built, after that review.
+
 .. list-table::
    :header-rows: 1
 
    * - device
-     - target
+     - size
      - reason
    * - input finger, nfet_01v8_lvt
-     - about W 0.8, L 12, Iu about 0.45 uA, Vov about 0.25 V at tt
-     - gm per slice 3.7 uS, so 10.8 slices give 40 uS per device and Gm = 20 uS per side; the
-       overdrive is 14% above the first cut's (0.22 V), worth about 2 dB of HD3 at every corner;
-       about 106 um2 per device at 11 slices, as in the first cut
+     - W 0.9, L 12, at iref/22 (about 0.45 uA)
+     - about 3.6 uS per finger with the real tails, so 11 slices give about 19.6 uS per side at
+       tt; about 0.25 V of overdrive, 14% above the first cut's
    * - tail, nfet_01v8
-     - 2 Iu, Vdsat at most 0.08 V at ss_cold, about 28 um2 per slice
-     - stack margin at ss_cold; about 300 um2 per pair at 11 slices for the tail offset term
+     - W 13.5, L 2, at iref/11
+     - the pair source sits near 0.15 V at the ss_hot peak, where this tail's Vdsat is about
+       69 mV; a longer tail at the same area fails there (T-1)
 
-The overdrive is the highest that keeps every input-stack device 50 mV out of triode at the
-150 mV signal peak at ss_cold and 1.71 V, with the tails on. The pair source sits near
-0.9 - 0.55 - 0.215 - 0.037 = 0.10 V there, so the tail needs a low Vdsat. If that cannot be had,
-the overdrive is lowered before the margin is given up. Isolated p-wells for the input pairs
-(body to source, about 40 mV) are held in reserve, because they need a deep n-well in the layout.
-
-HD3 follows (A/Vov)^2 and no longer depends on the code. Scaled from the first cut's figures,
-one ELTP's HD3 is expected near -48.7 dBc at tt, -44.4 dBc at ss_cold and -43.5 dBc at ff_cold.
+HD3 follows (A/Vov)^2 and no longer depends on the code. In the balanced ELTP outp carries
+2 I1 - T2 and outn carries T1 - 2 I1, so the tails reach the outputs only as common mode and
+their mismatch adds no offset.
 
 Shared parts
 ------------
@@ -151,38 +149,56 @@ Shared parts
    :header-rows: 1
 
    * - part
-     - target
+     - size
      - reason
-   * - PMOS mirror and its copies
-     - carry 15 Iu (about 6.8 uA) at ss_hot with Vsd - Vsdsat at least 100 mV at the signal peak,
-       area at least 60 um2 each
-     - the top code at ss_hot, where the first cut's 6/6 devices ran at Vsg 1.37 V and the
-       output common mode collapsed
+   * - PMOS mirror and its copies (six)
+     - pfet_01v8 W 12, L 5
+     - the mirror gate must stay at least 0.15 V above vss at the top-code peak current (about
+       8.9 uA) at ss_cold, where |Vtp| is 1.18 V, so that the follower's sink keeps its
+       headroom (T-2); no larger, because the mirror is the second noise term
    * - lvt followers of the low-voltage mirror
-     - as in the first cut, biased from vbn (fixed, code-independent)
-     - keep the mirror gate about 0.5 V below its drain
+     - nfet_01v8_lvt W 2, L 1, each on one tail unit from vbn
+     - hold each mirror gate about 0.5 to 0.7 V below its drain, code-independent
+   * - drain-to-gate damping
+     - 1.25 pF MIM in series with 150 kOhm of res_high_po (0.35 x 148 um)
+     - a MIM alone let outn peak by about 1 dB near 3 MHz, and no MIM let the follower loop
+       oscillate in the transient
    * - NMOS copy mirror of the M1 branch
-     - about twice the first cut's overdrive (L about 16), Vds margin at least 100 mV at the
-       signal peak at ss_cold
-     - at 125 C the first cut's copies led the noise; gm of the copy, and so its noise current,
-       falls with the overdrive
-   * - CMFB tail
-     - on the same four lines as the ELTP tails, in groups of 8, 1, 2 and 4 half-size units
-     - the correction range follows the branch current at every code; it must be at least 25% of
-       the ELTP branch current per side (the first cut had about 12%)
+     - nfet_01v8 W 2.5, L 8
+     - about 0.3 V of overdrive for less noise current; longer copies (5/16) added 2.6 to 2.9 deg
+       of excess phase at 250 kHz, and narrower ones starve the PMOS copy that feeds them at
+       ss_hot (T-3)
+   * - CMFB tails
+     - the ELTP's tail unit, 8 + code units per pair on the same four lines
+     - the correction range follows the branch current at every code
+   * - CMFB mirrors
+     - PMOS units W 4, L 4, eight to one
+     - each output can be corrected by half the ELTP branch current, against a worst
+       common-mode error of about 13% (T-6 sets the loop's design point at code 7, the fast
+       corners and the load floating)
 
-The CMFB keeps its differential-difference pairs and low-voltage mirrors. Its loop gain now follows
-the code (about 1.4 times from code 0 to code 7 at one corner, and about 2 times over the five
-corners), so the stab bench runs at codes 0 and 7 as well as the best code.
+The CMFB keeps its differential-difference pairs (lvt W 12, L 2, gates straight on xp and xn)
+and low-voltage mirrors. Its loop gain follows the code, so the stab bench runs at codes 0 and 7
+as well as the best code.
 
 Bias
 ----
 
-The bias cell makes one line, vbn, from iref through a diode of 11 tail units, so each tail
-unit carries iref/11 and each input finger iref/22. The three trim lines vbt0 to vbt2 are tied
-to vbn by an nfet switch while their bit and bias_en are high, and pulled to vss otherwise. With
-bias_en low, every line sits at vss and iref is cut off. The start-up boost of the first cut
-stays, sized for the new line capacitance (about 35 pF of tail gates when every code is on).
+The bias cell makes one line, vbn, from iref through a diode of eleven tail units, so each tail
+unit carries iref/11 and each input finger iref/22. A plain diode sits at 0.44 to 0.61 V while
+the tails run near 0.2 V, and the tails then carried 3 to 9% less than iref/11. The reference
+therefore drops 0.3 V across a 30 kOhm res_high_po and feeds the diode through a cascode whose
+gate sits on the pin, which holds the diode's drains near 0.2 V. The unit current is then within
+-0.9% to +1.3% of iref/11 at the five corners.
+
+The three trim lines vbt0 to vbt2 are tied to vbn by an nfet switch while their bit and bias_en
+are high, and pulled to vss otherwise. With bias_en low, every line sits at vss, the cut-off
+switch at the foot of the reference stack opens and the iref pin rises to vdd.
+
+About 35 pF of tail gates hang on the lines at code 7, and iref alone would charge them in about
+2 us. A boost senses the lines' charging current in a 171 kOhm res_high_po with an lvt diode
+across it, and an lvt device adds about twenty times that current to vbn. It fades as the lines
+reach their final voltage, and a pfet header cuts it off in power-down.
 
 Ports
 -----
@@ -203,37 +219,15 @@ Ports
    * - precharge
      - unchanged
 
-Budgets at tt
--------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - estimate
-     - limit or target
-   * - supply current, code 3
-     - 4 ELTPs x 6 branches x 5 uA = 120 uA, 4 CMFBs about 48 uA, bias about 20 uA, so about
-       190 uA
-     - at most 255 uA (15% under the 300 uA row)
-   * - output noise at 125 C
-     - about 105 to 110 uVrms (input devices unchanged in gm, copies 3 dB quieter)
-     - at most 150 uVrms
-   * - offset sigma
-     - about 3.4 mV, as in the first cut (input area unchanged at 11 slices, mirrors larger)
-     - at most 4 mV
-   * - THD at the best code
-     - -44 to -49 dBc over the five corners
-     - at most -43 dBc (3 dB margin)
-
 Benches
 -------
 
-The ``gm_cell`` bench biases gm_cell from the real bias cell with a 10 uA reference, so the tails
-carry the corner's own unit current, and sweeps all eight codes. It prints Gm per side at the
-code nearest the one the filter needs, and the worst HD3 and the smallest stack margin over all
-eight codes, with the PMOS mirror margin at the top code as its own figure. The ``stab`` bench
+The ``gm_cell`` bench biases gm_cell from the bias cell with a 10 uA reference, so the tails
+carry the corner's own unit current, and sweeps all eight codes. It prints Gm per side at code 4,
+the worst HD3 and the smallest input-stack margin over all eight codes, and the PMOS mirror's
+margin and lowest gate at code 7. The ``stab`` bench
 breaks each CMFB loop in place at the sense gates of its pairs and prints the smallest phase
 margin over both nodes, three load cases and codes 0, 7 and best. The ``start`` bench releases the
-bias with the four integrator nodes at vss and at vdd and prints the time until vbn and every
-node's common mode are within 1% of their final values.
+bias with the four integrator nodes at vss and at vdd, with ``pre`` high for 22 clock cycles as
+the sequencer holds it, and prints the time until vbn and every node's common mode are within 1%
+of their final values.
