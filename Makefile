@@ -1,15 +1,16 @@
 # leeward-gm build and test
 
 CELLS := eltp cmfb gm_cell bias precharge
-SPICE := $(CELLS:%=build/spice/%.spice) build/spice/wake_seq.spice
+SPICE := $(CELLS:%=build/spice/%.spice) build/spice/gm_cell_lvs.spice build/spice/wake_seq.spice
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all test sweep crossings clean
+.PHONY: all layout test sweep crossings clean
 .DELETE_ON_ERROR:
 
-all: $(SPICE)
+all: $(SPICE) layout
 
 # Leaf cells
 # xschem can exit 0 after a failed netlist, so the result is checked for its subcircuit.
@@ -20,6 +21,22 @@ build/spice/%.spice: cells/%.sch $(wildcard cells/*.sym) xschemrc
 
 # gm_cell's netlist carries its own copies of eltp and cmfb
 build/spice/gm_cell.spice: cells/eltp.sch cells/cmfb.sch
+
+# gm_cell for LVS, with the estimated wire loads left out (lvs_ignore=open)
+build/spice/gm_cell_lvs.spice: cells/gm_cell.sch cells/eltp.sch cells/cmfb.sch $(wildcard cells/*.sym) xschemrc
+	@mkdir -p build/spice $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschemrc --tcl 'set lvs_ignore 1; set undo_type memory' \
+		-o build/spice -N gm_cell_lvs.spice $< > build/spice/gm_cell_lvs.log 2>&1
+	grep -qi '^\.subckt gm_cell ' $@
+	! grep -qi '^c' $@
+
+# Drawn gm_cell
+layout: build/layout/gm_cell.gds
+
+build/layout/gm_cell.gds: layout/gm_cell.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/gm_cell.log 2>&1 < /dev/null
+	test -s $@
 
 # Sequencer
 build/wake_seq/wake_seq.v: rtl/wake_seq.sv scripts/synth_wake_seq.tcl

@@ -527,13 +527,13 @@ T {M18 to M20: nfet 2/4, short for the CM loop phase,
 about 0.25 V overdrive at 1.7 uA} 1240 -480 0 0 0.2 0.2 {layer=4}
 
 T {estimated wire loads} 0 -110 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 -30 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 120 -30 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 240 -30 0 0 {name=C5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 360 -30 0 0 {name=C6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 480 -30 0 0 {name=C7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 600 -30 0 0 {name=C8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 720 -30 0 0 {name=C9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 0 -30 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 120 -30 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 240 -30 0 0 {name=C5 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 360 -30 0 0 {name=C6 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 480 -30 0 0 {name=C7 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 600 -30 0 0 {name=C8 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 720 -30 0 0 {name=C9 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 0 -60 0 1 {name=l12 sig_type=std_logic lab=refgate}
 C {devices/lab_pin.sym} 120 -60 0 1 {name=l13 sig_type=std_logic lab=xgate}
 C {devices/lab_pin.sym} 240 -60 0 1 {name=l14 sig_type=std_logic lab=sink}

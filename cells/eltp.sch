@@ -799,20 +799,20 @@ Short, so the copy pole stays above 10 MHz and outn keeps
 its excess phase under 2 deg at ss_hot} 2200 -1300 0 0 0.2 0.2 {layer=4}
 
 T {estimated wire loads} 0 -400 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 -300 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 120 -300 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 240 -300 0 0 {name=C5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 360 -300 0 0 {name=C6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 480 -300 0 0 {name=C7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 600 -300 0 0 {name=C8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 720 -300 0 0 {name=C9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 840 -300 0 0 {name=C10 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 960 -300 0 0 {name=C11 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 1080 -300 0 0 {name=C12 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 1200 -300 0 0 {name=C13 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 1320 -300 0 0 {name=C14 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 1440 -300 0 0 {name=C15 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 1560 -300 0 0 {name=C16 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 0 -300 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 120 -300 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 240 -300 0 0 {name=C5 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 360 -300 0 0 {name=C6 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 480 -300 0 0 {name=C7 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 600 -300 0 0 {name=C8 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 720 -300 0 0 {name=C9 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 840 -300 0 0 {name=C10 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 960 -300 0 0 {name=C11 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1080 -300 0 0 {name=C12 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1200 -300 0 0 {name=C13 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1320 -300 0 0 {name=C14 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1440 -300 0 0 {name=C15 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1560 -300 0 0 {name=C16 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 0 -330 0 1 {name=l19 sig_type=std_logic lab=tail1f}
 C {devices/lab_pin.sym} 120 -330 0 1 {name=l20 sig_type=std_logic lab=tail2f}
 C {devices/lab_pin.sym} 240 -330 0 1 {name=l21 sig_type=std_logic lab=tail1t0}

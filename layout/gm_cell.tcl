@@ -1,0 +1,409 @@
+# gm_cell layout: one ELTP with its CMFB, written to build/layout/gm_cell.gds
+
+drc off
+units internal
+snap internal
+cellname create gm_cell
+load gm_cell
+
+# Grid and spacing (um)
+set devgap 1.0
+set pitch 0.7
+set trackw 0.3
+set colpitch 1.0
+set tapnet(n) vss
+set tapnet(p) vdd
+
+proc grid {v} { return [expr {round($v * 200.0)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    square via1 $x $y 0.13
+    rect metal2 [expr {$x - 0.23}] [expr {$y - 0.15}] [expr {$x + 0.23}] [expr {$y + 0.15}]
+}
+
+proc via2 {x y} {
+    square via2 $x $y 0.14
+    square metal2 $x $y 0.24
+    square metal3 $x $y 0.24
+}
+
+proc via3 {x y} {
+    square via3 $x $y 0.16
+    square metal3 $x $y 0.25
+    square metal4 $x $y 0.25
+}
+
+# Kit device cells, one per size
+set cells [dict create]
+
+proc devcell {kind w l} {
+    global cells
+    set key "$kind $w $l"
+    if {![dict exists $cells $key]} {
+        switch $kind {
+            n  {set device sky130_fd_pr__nfet_01v8}
+            nl {set device sky130_fd_pr__nfet_01v8_lvt}
+            p  {set device sky130_fd_pr__pfet_01v8}
+        }
+        dict set cells $key [magic::gencell_makecell sky130::$device \
+            w $w l $l nf 1 guard 0 topc 1 botc 0]
+    }
+    return [dict get $cells $key]
+}
+
+proc place {cell x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [grid $x] [grid $y] $orient
+}
+
+# Wiring is collected first, so that a net that spans channels can be
+# given a metal3 column on the right once every row is placed.
+set tracks {}
+set vstubs {}
+
+proc track {net y x} {
+    global tracks
+    lappend tracks [list $net $y $x]
+}
+
+proc stub {layer x y1 y2 {width 0.26}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# Channel below a row holds its source and drain tracks over a tap stripe,
+# the channel above holds its gate tracks.
+proc channel_nets {devices index} {
+    set nets {}
+    foreach device $devices {
+        set net [lindex $device $index]
+        if {$net ni $nets} {lappend nets $net}
+    }
+    return $nets
+}
+
+proc tap_stripe {kind y x1 x2} {
+    if {$kind eq "p"} {
+        rect nsd $x1 $y $x2 [expr {$y + 0.6}]
+        rect nsc [expr {$x1 + 0.2}] [expr {$y + 0.215}] [expr {$x2 - 0.2}] [expr {$y + 0.385}]
+    } else {
+        rect psd $x1 $y $x2 [expr {$y + 0.6}]
+        rect psc [expr {$x1 + 0.2}] [expr {$y + 0.215}] [expr {$x2 - 0.2}] [expr {$y + 0.385}]
+    }
+    rect locali [expr {$x1 + 0.12}] [expr {$y + 0.135}] [expr {$x2 - 0.12}] [expr {$y + 0.465}]
+}
+
+proc tap {kind y x1 x2} {
+    global tapnet
+    tap_stripe $kind $y $x1 $x2
+    rect viali [expr {$x1 + 0.3}] [expr {$y + 0.215}] [expr {$x2 - 0.3}] [expr {$y + 0.385}]
+    rect metal1 [expr {$x1 + 0.1}] [expr {$y + 0.14}] [expr {$x2 - 0.1}] [expr {$y + 0.46}]
+    set ymid [expr {$y + 0.3}]
+    via1 [expr {$x2 - 0.4}] $ymid
+    track $tapnet($kind) $ymid [expr {$x2 - 0.4}]
+}
+
+# One row of MOS devices {kind w l drain gate source}, diffusions bottom-aligned.
+# A device whose three nets are equal is a dummy tied to the row's tap.
+proc mos_row {x0 y devices} {
+    global devgap pitch tapnet
+    set kind [string index [lindex $devices 0 0] 0]
+    set rowtap $tapnet($kind)
+
+    set width 0.0
+    foreach device $devices {
+        set width [expr {$width + [lindex $device 2] + 0.58 + $devgap}]
+    }
+    set x1 [expr {$x0 + $width - $devgap + 0.6}]
+    tap $kind $y $x0 $x1
+
+    set sdnets {}
+    foreach device $devices {
+        lassign $device k w l drain gate source
+        foreach net [list $source $drain] {
+            if {$net ne $rowtap && $net ni $sdnets} {lappend sdnets $net}
+        }
+    }
+    set ysd [dict create]
+    set ytrack [expr {$y + 1.1}]
+    foreach net $sdnets {
+        dict set ysd $net $ytrack
+        set ytrack [expr {$ytrack + $pitch}]
+    }
+    set ydiff [expr {$ytrack + 1.2}]
+
+    # A second stripe just under the diffusion keeps every device within the
+    # latch-up distance of a tap. It stays on local interconnect, so the
+    # stubs cross it, and it is strapped where a stub of the tap's net passes.
+    set yinner [expr {$ydiff - 1.1}]
+    tap_stripe $kind $yinner $x0 $x1
+
+    set gnets {}
+    set top 0.0
+    foreach device $devices {
+        lassign $device k w l drain gate source
+        if {!($drain eq $gate && $gate eq $source) && $gate ni $gnets} {lappend gnets $gate}
+        set top [expr {max($top, $w)}]
+    }
+    set ygate [dict create]
+    set ytrack [expr {$ydiff + $top + 1.1}]
+    foreach net $gnets {
+        dict set ygate $net $ytrack
+        set ytrack [expr {$ytrack + $pitch}]
+    }
+
+    set x [expr {$x0 + 0.3}]
+    foreach device $devices {
+        lassign $device k w l drain gate source
+        if {$k eq "p"} {
+            set ycenter [expr {$ydiff + ($w + 0.355) / 2.0}]
+            set ygm [expr {$ydiff + $w + 0.32}]
+        } else {
+            set ycenter [expr {$ydiff + ($w + 0.31) / 2.0}]
+            set ygm [expr {$ydiff + $w + 0.275}]
+        }
+        set xc [expr {$x + $l / 2.0 + 0.29}]
+        place [devcell $k $w $l] $xc $ycenter
+        set xs [expr {$xc - $l / 2.0 - 0.145}]
+        set xd [expr {$xc + $l / 2.0 + 0.145}]
+        set ytop [expr {$ydiff + $w}]
+
+        if {$drain eq $gate && $gate eq $source} {
+            rect metal1 [expr {$xs - 0.115}] [expr {$ytop - 0.3}] [expr {$xc - $l / 2.0 + 0.1}] [expr {$ygm + 0.115}]
+            rect metal1 [expr {$xc + $l / 2.0 - 0.1}] [expr {$ytop - 0.3}] [expr {$xd + 0.115}] [expr {$ygm + 0.115}]
+            stub metal1 $xs [expr {$ydiff + 0.05}] [expr {$y + 0.3}]
+            square viali $xs [expr {$yinner + 0.3}] 0.085
+        } else {
+            foreach {xt net} [list $xs $source $xd $drain] {
+                if {$net eq $rowtap} {
+                    stub metal1 $xt [expr {$ydiff + 0.05}] [expr {$y + 0.3}]
+                    square viali $xt [expr {$yinner + 0.3}] 0.085
+                } else {
+                    set yt [dict get $ysd $net]
+                    stub metal1 $xt [expr {$ydiff + 0.05}] [expr {$yt - 0.23}]
+                    via1 $xt $yt
+                    track $net $yt $xt
+                }
+            }
+            set yt [dict get $ygate $gate]
+            stub metal1 $xc $ygm [expr {$yt + 0.23}]
+            via1 $xc $yt
+            track $gate $yt $xc
+        }
+        set x [expr {$x + $l + 0.58 + $devgap}]
+    }
+    return [expr {$ytrack + 0.6}]
+}
+
+# Slice groups in the order of their columns, symmetric about the middle
+set groups {f t2 f t1 f t2 f t0 f t2 f t1 f t2 f}
+set line [dict create f vbn t0 vbt0 t1 vbt1 t2 vbt2]
+
+# Poly resistors, side by side along x, each wired to its own channel
+set xres [expr {1.0 + 76.1}]
+set y 0.6
+set yres2 [expr {$y + 2 * $pitch + 0.6}]
+set yres1 [expr {$yres2 + 2.0}]
+set rescell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+    w 0.35 l 148 nx 1 guard 0]
+place $rescell $xres $yres2 90
+place $rescell $xres $yres1 90
+foreach {side net} {-1 mirror2 1 damp2} {
+    set xt [expr {$xres + $side * 75.0}]
+    set yt [expr {$y + [lsearch {damp2 mirror2} $net] * $pitch}]
+    stub metal1 $xt $yres2 [expr {$yt - 0.23}]
+    via1 $xt $yt
+    track $net $yt $xt
+}
+set ytrack [expr {$yres1 + 1.0}]
+foreach {side net} {-1 mirror1 1 damp1} {
+    set xt [expr {$xres + $side * 75.0}]
+    stub metal1 $xt $yres1 [expr {$ytrack + 0.23}]
+    via1 $xt $ytrack
+    track $net $ytrack $xt
+    set ytrack [expr {$ytrack + $pitch}]
+}
+set y [expr {$ytrack + 0.8}]
+
+# Tail row: ELTP and CMFB tail units interdigitated pair by pair, then the sinks
+set tail_n [list n 13.5 2 vss vss vss]
+set row [list $tail_n]
+set position 0
+foreach group $groups {
+    set gate [dict get $line $group]
+    set one [list n 13.5 2 tail1$group $gate vss]
+    set two [list n 13.5 2 tail2$group $gate vss]
+    if {$position % 2} {lappend row $two $one} else {lappend row $one $two}
+    incr position
+}
+set position 0
+foreach group $groups {
+    set gate [dict get $line $group]
+    set one [list n 13.5 2 c_tailp $gate vss]
+    set two [list n 13.5 2 c_tailn $gate vss]
+    if {$position % 2} {lappend row $two $one} else {lappend row $one $two}
+    incr position
+}
+lappend row [list n 13.5 2 mirror1 vbn vss] [list n 13.5 2 mirror2 vbn vss] $tail_n
+set y [mos_row 0.0 $y $row]
+
+# CMFB pairs in common centroid, followers, sinks and copy mirrors
+set sense_dummy [list nl 6 2 vss vss vss]
+set sense_a [list nl 6 2 c_xsum outp c_tailp]
+set sense_b [list nl 6 2 c_refsum refp c_tailp]
+set sense_c [list nl 6 2 c_xsum outn c_tailn]
+set sense_d [list nl 6 2 c_refsum refn c_tailn]
+set row [list $sense_dummy $sense_a $sense_b $sense_c $sense_d \
+    $sense_d $sense_c $sense_b $sense_a $sense_dummy \
+    [list nl 2 1 vdd drain1 mirror1] [list nl 2 1 vdd drain2 mirror2] \
+    [list n 2.5 8 copy copy vss] [list n 2.5 8 outn copy vss] \
+    [list nl 2 4 vdd c_refsum c_refgate] [list nl 2 4 vdd c_xsum c_xgate] \
+    [list n 6.75 2 c_refgate vbn vss] [list n 6.75 2 c_xgate vbn vss] \
+    [list n 2 4 outp c_sink vss] [list n 2 4 c_sink c_sink vss] [list n 2 4 outn c_sink vss]]
+set y [mos_row 0.0 $y $row]
+
+# Input rows: every column is one slice, the four devices turned one row per column
+# and point-symmetric about the array centre, so each device type has its centroid there.
+set input(0) {drain1 inp 1}
+set input(1) {drain2 mid 1}
+set input(2) {mid mid 2}
+set input(3) {outp inn 2}
+set input_dummy [list nl 0.9 12 vss vss vss]
+for {set r 0} {$r < 4} {incr r} {
+    set row [list $input_dummy]
+    for {set c 0} {$c < 15} {incr c} {
+        set group [lindex $groups $c]
+        if {$c < 7} {
+            set type [expr {($r + $c) % 4}]
+        } elseif {$c == 7} {
+            set type $r
+        } else {
+            set type [expr {(3 - $r + 14 - $c) % 4}]
+        }
+        lassign $input($type) drain gate side
+        lappend row [list nl 0.9 12 $drain $gate tail$side$group]
+    }
+    lappend row $input_dummy
+    set y [mos_row 0.0 $y $row]
+}
+
+# PMOS mirrors in one n-well: ELTP mirror interleaved, CMFB mirrors alternating
+set y [expr {$y + 1.5}]
+set ywell $y
+set big_dummy [list p 12 5 vdd vdd vdd]
+set small_dummy [list p 4 4 vdd vdd vdd]
+set ref_unit [list p 4 4 c_refsum c_refgate vdd]
+set sum_unit [list p 4 4 c_xsum c_xgate vdd]
+set row [list $big_dummy [list p 12 5 drain1 mirror1 vdd] [list p 12 5 drain2 mirror2 vdd] \
+    [list p 12 5 mid mirror1 vdd] [list p 12 5 outp mirror1 vdd] \
+    [list p 12 5 outn mirror2 vdd] [list p 12 5 copy mirror1 vdd] $big_dummy $small_dummy]
+for {set i 0} {$i < 4} {incr i} {lappend row $ref_unit $sum_unit}
+lappend row [list p 4 4 outp c_refgate vdd] [list p 4 4 c_sink c_xgate vdd] [list p 4 4 outn c_refgate vdd]
+for {set i 0} {$i < 4} {incr i} {lappend row $sum_unit $ref_unit}
+lappend row $small_dummy
+set y [mos_row 1.5 [expr {$y + 1.0}] $row]
+set xwell 0.0
+foreach device $row {set xwell [expr {$xwell + [lindex $device 2] + 0.58 + $devgap}]}
+rect nwell 0.0 $ywell [expr {$xwell + 3.0}] [expr {$y - 1.0}]
+set y [expr {$y + 1.0}]
+
+# MIMs over their own channel: both plates come down on metal4
+set mims {{25 drain1 damp1} {25 drain2 damp2} {16 c_refsum c_refgate} {15 c_xsum c_xgate}}
+set mimnets {}
+foreach mim $mims {lappend mimnets [lindex $mim 1] [lindex $mim 2]}
+set ytrack [expr {$y + 0.6}]
+set ymim [dict create]
+foreach net $mimnets {
+    dict set ymim $net $ytrack
+    set ytrack [expr {$ytrack + $pitch}]
+}
+set ybottom [expr {$ytrack + 1.0}]
+set x 1.0
+foreach mim $mims {
+    lassign $mim size top bottom
+    set half [expr {$size / 2.0}]
+    set xc [expr {$x + $half + 0.93}]
+    set yc [expr {$ybottom + $half + 0.2}]
+    place [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $size l $size] $xc $yc
+    foreach {xt net} [list [expr {$xc - 0.73}] $top [expr {$xc + $half + 0.67}] $bottom] {
+        set yt [dict get $ymim $net]
+        stub metal4 $xt [expr {$yc - $half + 0.5}] [expr {$yt - 0.25}] 0.48
+        via3 $xt $yt
+        via2 $xt $yt
+        track $net $yt $xt
+    }
+    set x [expr {$x + $size + 1.86 + 2.0}]
+}
+set ytop [expr {$ybottom + 25.4 + 1.0}]
+
+# Tracks, and a metal3 column for every net that leaves its channel or is a port
+set ports {inp inn outp outn refp refn vbn vbt0 vbt1 vbt2 vdd vss}
+set xright 0.0
+set spans [dict create]
+foreach entry $tracks {
+    lassign $entry net yt xt
+    set xright [expr {max($xright, $xt)}]
+    dict lappend spans $net $yt
+}
+set columns [dict create]
+set xcol [expr {$xright + 2.0}]
+foreach net [dict keys $spans] {
+    set ys [lsort -unique -real [dict get $spans $net]]
+    if {[llength $ys] > 1 || $net in $ports} {
+        dict set columns $net $xcol
+        set xcol [expr {$xcol + $colpitch}]
+    }
+}
+set rows [dict create]
+foreach entry $tracks {
+    lassign $entry net yt xt
+    set key "$net $yt"
+    if {[dict exists $rows $key]} {
+        lassign [dict get $rows $key] xmin xmax
+        dict set rows $key [list [expr {min($xmin, $xt)}] [expr {max($xmax, $xt)}]]
+    } else {
+        dict set rows $key [list $xt $xt]
+    }
+}
+dict for {key span} $rows {
+    lassign $key net yt
+    lassign $span xmin xmax
+    set half [expr {$trackw / 2.0}]
+    if {[dict exists $columns $net]} {
+        set xmax [dict get $columns $net]
+        via2 $xmax $yt
+    }
+    rect metal2 [expr {$xmin - 0.23}] [expr {$yt - $half}] [expr {$xmax + 0.23}] [expr {$yt + $half}]
+}
+dict for {net xc} $columns {
+    set ys [lsort -real [dict get $spans $net]]
+    set y1 [expr {[lindex $ys 0] - 0.24}]
+    set y2 [expr {[lindex $ys end] + 0.24}]
+    if {$net in $ports} {set y2 [expr {max($y2, $ytop)}]}
+    rect metal3 [expr {$xc - 0.2}] $y1 [expr {$xc + 0.2}] $y2
+}
+
+# Port labels on the columns, at the top edge
+set index 1
+foreach net $ports {
+    set xc [dict get $columns $net]
+    box values [grid [expr {$xc - 0.2}]] [grid [expr {$ytop - 1.0}]] [grid [expr {$xc + 0.2}]] [grid $ytop]
+    label $net center metal3
+    port make $index
+    incr index
+}
+
+select top cell
+puts "gm_cell bbox [box values]"
+file mkdir build/layout
+gds write build/layout/gm_cell.gds
+quit -noprompt
