@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all layout test sweep crossings clean
+.PHONY: all layout picture test sweep crossings clean
 .DELETE_ON_ERROR:
 
 all: $(SPICE) layout
@@ -37,6 +37,12 @@ build/layout/gm_cell.gds: layout/gm_cell.tcl
 	@mkdir -p build/layout
 	$(MAGIC) $< > build/layout/gm_cell.log 2>&1 < /dev/null
 	test -s $@
+
+# Layout picture for the docs, outside CI
+PYTHON_EXE ?= python3
+
+picture: build/layout/gm_cell.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< doc/gm_cell_layout.png --width 1400
 
 # Sequencer
 build/wake_seq/wake_seq.v: rtl/wake_seq.sv scripts/synth_wake_seq.tcl

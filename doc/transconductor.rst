@@ -237,3 +237,95 @@ breaks each CMFB loop in place at the sense gates of its pairs and prints the sm
 margin over both nodes, three load cases and codes 0, 7 and best. The ``start`` bench releases the
 bias with the four integrator nodes at vss and at vdd and prints the time until vbn and every
 node's common mode are within 1% of their final values.
+
+The ``gm_cell_hd3`` bench is the same bias, sources and HD3 measurement without the inner
+probes, so it also runs on the extracted gm_cell, whose flat netlist has no ``xeltp`` hierarchy.
+It holds the locked row of the gm_cell configuration (HD3 at most -40 dBc at every corner).
+
+Layout
+------
+
+gm_cell is drawn by ``layout/gm_cell.tcl``, a Magic script that places the kit's own device
+cells and draws every wire itself. ``make layout`` runs it in batch and writes
+``build/layout/gm_cell.gds``.
+
+.. image:: gm_cell_layout.png
+   :width: 100%
+
+From the bottom up, the cell holds the two level-shift resistors, the tail row, a row with the
+CMFB sense pairs, followers, sinks and copy mirrors, four rows of ELTP input devices, the PMOS
+mirrors in one n-well, and the four MIMs. Every row has its source and drain tracks (metal2)
+below it over a tap stripe, and its gate tracks above it. A net that leaves its row, and every
+port, runs in its own metal3 column at the right edge, where the ports are labelled. A second tap
+stripe on local interconnect runs just under each row's diffusion, because the 13.5 um tails and
+the 12 um PMOS are otherwise more than 15 um from a tap (LU.2 and LU.3 in Magic's rules).
+
+The matching follows the schematic's slices:
+
+- The input array is 4 rows by 15 columns, and each column is one slice. The groups sit in the
+  column order f, t2, f, t1, f, t2, f, t0, f, t2, f, t1, f, t2, f, the four devices of a slice
+  move down one row from column to column, and the right half is the point reflection of the
+  left. Every device type and every tail group then has its centroid on the middle column. The
+  single bit-0 slice in the middle cannot be reflected, which moves each type's centroid by at
+  most 0.1 of a row pitch (about 1.5 um) in y. Each row ends in a dummy.
+- The ELTP and CMFB tail units follow the same group order, with the two tails of a slice swapped
+  on every other slice, and a dummy at each end of the row.
+- The ELTP mirror runs M13, M17, M14, M15, M18, M16 between dummies, so the mirror1 and mirror2
+  devices share a centroid. The CMFB mirror units alternate between refgate and xgate, with M11,
+  M17 and M12 in the middle.
+- Each CMFB sense device is drawn as two halves of W 6 in the order A B C D D C B A, where A and B
+  are the xp and refp devices on tailp, and C and D the xn and refn devices on tailn.
+- The two res_high_po are single straight strips of 148 um, in the same orientation, 2 um apart.
+
+Dummies have gate, source and drain tied to their row's tap net (vss for NMOS, vdd for PMOS), so
+LVS drops them as shorted devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+   * - DRC, KLayout deck and Magic's full rules
+     - no errors
+   * - LVS (Magic and netgen)
+     - 168 devices and 12 ports match
+   * - size
+     - 266.4 um by 179.1 um (47,714 um2)
+   * - extracted wiring capacitance (c only)
+     - 3871 fF over all nets, 518 fF of it between vdd and vss
+   * - wiring on the signal nodes
+     - mid 455 fF, drain1 327 fF, drain2 334 fF, outp 269 fF, outn 140 fF
+
+HD3 of gm_cell at 300 mVpp, worst over the eight codes (``gm_cell_hd3`` bench, bias cell from its
+schematic). The schematic column is the LVS netlist, without the estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - extracted
+     - schematic
+   * - tt
+     - -49.66 dBc
+     - -49.66 dBc
+   * - ss_cold
+     - -46.42 dBc
+     - -46.42 dBc
+   * - ff_hot
+     - -52.80 dBc
+     - -52.77 dBc
+   * - ss_hot
+     - -53.70 dBc
+     - -53.67 dBc
+   * - ff_cold
+     - -45.60 dBc
+     - -45.61 dBc
+
+The wiring moves HD3 by less than 0.05 dB at every corner, and the worst corner (ff_cold) keeps
+5.6 dB of margin to the -40 dBc row. Note that outp carries about twice the wiring of outn,
+because it reaches the input rows, the PMOS row and the CMFB row. At 250 kHz this is under 1.5%
+of C1, but the integrators see it as a small imbalance between the two sides.
+
+The layout is not compact yet. Its rows are about 230 um wide, and the tracks and columns take
+most of the area, so pairs of input rows that share one channel and MIMs beside the CMFB row are
+the obvious next steps.

@@ -68,7 +68,6 @@ proc place {cell x y {orient 0}} {
 # Wiring is collected first, so that a net that spans channels can be
 # given a metal3 column on the right once every row is placed.
 set tracks {}
-set vstubs {}
 
 proc track {net y x} {
     global tracks
@@ -78,17 +77,6 @@ proc track {net y x} {
 proc stub {layer x y1 y2 {width 0.26}} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-# Channel below a row holds its source and drain tracks over a tap stripe,
-# the channel above holds its gate tracks.
-proc channel_nets {devices index} {
-    set nets {}
-    foreach device $devices {
-        set net [lindex $device $index]
-        if {$net ni $nets} {lappend nets $net}
-    }
-    return $nets
 }
 
 proc tap_stripe {kind y x1 x2} {
@@ -113,7 +101,9 @@ proc tap {kind y x1 x2} {
 }
 
 # One row of MOS devices {kind w l drain gate source}, diffusions bottom-aligned.
-# A device whose three nets are equal is a dummy tied to the row's tap.
+# The channel below the row holds its source and drain tracks over a tap stripe,
+# the channel above holds its gate tracks. A device whose three nets are equal
+# is a dummy tied to the row's tap.
 proc mos_row {x0 y devices} {
     global devgap pitch tapnet
     set kind [string index [lindex $devices 0 0] 0]
@@ -208,21 +198,21 @@ proc mos_row {x0 y devices} {
 set groups {f t2 f t1 f t2 f t0 f t2 f t1 f t2 f}
 set line [dict create f vbn t0 vbt0 t1 vbt1 t2 vbt2]
 
-# Poly resistors, side by side along x, each wired to its own channel
-set xres [expr {1.0 + 76.1}]
-set y 0.6
-set yres2 [expr {$y + 2 * $pitch + 0.6}]
+# Level-shift resistors, parallel and turned the same way, R2 wired down and R1 up
+set xres 77.1
+set ytrack 0.6
+set yres2 [expr {$ytrack + 2 * $pitch + 0.6}]
 set yres1 [expr {$yres2 + 2.0}]
 set rescell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
     w 0.35 l 148 nx 1 guard 0]
 place $rescell $xres $yres2 90
 place $rescell $xres $yres1 90
-foreach {side net} {-1 mirror2 1 damp2} {
+foreach {side net} {1 damp2 -1 mirror2} {
     set xt [expr {$xres + $side * 75.0}]
-    set yt [expr {$y + [lsearch {damp2 mirror2} $net] * $pitch}]
-    stub metal1 $xt $yres2 [expr {$yt - 0.23}]
-    via1 $xt $yt
-    track $net $yt $xt
+    stub metal1 $xt $yres2 [expr {$ytrack - 0.23}]
+    via1 $xt $ytrack
+    track $net $ytrack $xt
+    set ytrack [expr {$ytrack + $pitch}]
 }
 set ytrack [expr {$yres1 + 1.0}]
 foreach {side net} {-1 mirror1 1 damp1} {
@@ -343,7 +333,7 @@ foreach mim $mims {
     }
     set x [expr {$x + $size + 1.86 + 2.0}]
 }
-set ytop [expr {$ybottom + 25.4 + 1.0}]
+set ytop [expr {$ybottom + [lindex $mims 0 0] + 1.4}]
 
 # Tracks, and a metal3 column for every net that leaves its channel or is a port
 set ports {inp inn outp outn refp refn vbn vbt0 vbt1 vbt2 vdd vss}

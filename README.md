@@ -50,8 +50,9 @@ The clock inside the sequencer then stops, so no logic switches while the ADC co
 ## Results
 
 Every figure below comes from the `signoff run signoff/leeward_gm.toml` that `make test` runs
-in CI, on the schematic netlists of every block. No layout is drawn yet, and no figure comes
-from a model. Each row shows the worst figure over the corners that the row names (tt at 1.8 V
+in CI, on the schematic netlists of every block. gm_cell is drawn and passes DRC and LVS in its own
+configuration (`signoff/gm_cell.toml`), but the filter rows below still use its schematic, and no
+figure comes from a model. Each row shows the worst figure over the corners that the row names (tt at 1.8 V
 and 27 C, ss_cold at 1.71 V and -40 C, ff_hot at 1.89 V and 125 C).
 
 | row | limit | worst | where | status |
@@ -79,10 +80,10 @@ passes.
 
 ## Building and testing
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, Yosys with `read_slang`, ngspice,
+The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, Magic, Yosys with `read_slang`, ngspice,
 Python 3 with numpy and pytest, and `signoff`, the project's sign-off command.
 
-    make          # netlists the xschem cells, synthesises the sequencer and converts it to SPICE
+    make          # netlists the xschem cells, draws gm_cell, synthesises the sequencer and converts it to SPICE
     make test     # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that
@@ -94,6 +95,7 @@ or not built yet. A whole `make test` took 11 minutes on 8 cores.
 | folder | contents |
 |---|---|
 | `cells/` | xschem leaf cells: eltp, cmfb, gm_cell, bias, precharge (written by the scripts in `scripts/`) |
+| `layout/` | the Magic script that draws gm_cell |
 | `netlist/` | hand-written SPICE above the leaves: integrator, leeward_core, leeward_gm |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
 | `benches/` | ngspice decks and fixtures, one bench per figure prefix |
