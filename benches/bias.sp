@@ -71,6 +71,7 @@ xrest2 drain vbt2 0 0 sky130_fd_pr__nfet_01v8 w={rest2*tail_w} l={tail_l} nf={re
 * Code 7 runs first, then code 0. Each run writes the lines, the supply current, the reference pin
 * and the cut-off switch's Vdsat - Vds, and leeward.post turns them into figures.
 .control
+set num_threads=1
 save v(vbn) v(vbt0) v(vbt1) v(vbt2) v(iref) i(vdd) i(vrefsense) i(vsensen) i(vsense0) i(vsense1) i(vsense2)
 save v(xdut.ref) v(xdut.replica) v(xdut.foot) @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 foreach code 7 0

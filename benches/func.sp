@@ -4,6 +4,10 @@ leeward_gm func: wake-up, then a 25 kHz tone and a 2.5 MHz ripple tone
 .param code=4
 .param en_at=1u
 
+* The clock is needed only while the macro wakes, so it stops 12 us after en rises, well after
+* ready (9.6 us). Its edges set most of the time steps, and the wake bench keeps it running.
+.param clock_cycles=130
+
 * fixture and DUT
 .include macro_fixture.inc
 
@@ -23,6 +27,7 @@ vtonen tonen cm sin(0 -25m 2.5meg)
 
 * control
 .control
+set num_threads=1
 save v(outp) v(outn) v(sp) v(sn) v(ready)
 tran 5n 54u 0 5n
 let vout = v(outp) - v(outn)

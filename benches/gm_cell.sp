@@ -28,8 +28,11 @@ vsensep outp ocm 0
 vsensen outn ocm 0
 
 * DUT on its own supply source, with the CMFB reference on the input pins as in the first integrator
+* The ELTP and CMFB are placed as in gm_cell but from their schematics, because the drawn gm_cell is
+* extracted flat and its devices cannot be probed by name.
 vdda vdda 0 {vdd}
-xdut inp inn outp outn inp inn vbn vbt0 vbt1 vbt2 vdda 0 gm_cell
+xeltp inp inn outp outn vbn vbt0 vbt1 vbt2 vdda 0 eltp
+xcmfb outp outn inp inn vbn vbt0 vbt1 vbt2 vdda 0 cmfb
 
 * control
 .control
@@ -131,20 +134,20 @@ foreach code 0 1 2 3 4 5 6 7
     end
     let worst = 1
     foreach dev $lvt
-      let m = @m.xdut.xeltp.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xeltp.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let m = @m.xeltp.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xeltp.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
       if m < worst
         let worst = m
       end
     end
     foreach dev $nfet
-      let m = @m.xdut.xeltp.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xeltp.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+      let m = @m.xeltp.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xeltp.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
       if m < worst
         let worst = m
       end
     end
     let mirror = 1
     foreach dev xm13 xm14 xm15 xm16 xm17 xm18
-      let m = @m.xdut.xeltp.{$dev}.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xeltp.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
+      let m = @m.xeltp.{$dev}.msky130_fd_pr__pfet_01v8[vds] - @m.xeltp.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
       if m < mirror
         let mirror = m
       end
@@ -161,7 +164,7 @@ foreach code 0 1 2 3 4 5 6 7
       if mirror_mv < $mirror_text
         set mirror_text = $&mirror_mv
       end
-      foreach node xdut.xeltp.mirror1 xdut.xeltp.mirror2 xdut.xcmfb.refgate xdut.xcmfb.xgate
+      foreach node xeltp.mirror1 xeltp.mirror2 xcmfb.refgate xcmfb.xgate
         let gate_mv = 1e3*v($node)
         if gate_mv < $gate_text
           set gate_text = $&gate_mv
@@ -172,19 +175,19 @@ foreach code 0 1 2 3 4 5 6 7
     * the CMFB's own devices, for its correction range
     let cmfb = 1
     foreach dev xm1 xm2 xm3 xm4
-      let m = @m.xdut.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let m = @m.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
       if m < cmfb
         let cmfb = m
       end
     end
     foreach dev xm5f_0_ xm6f_0_ xm18 xm19 xm20
-      let m = @m.xdut.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+      let m = @m.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
       if m < cmfb
         let cmfb = m
       end
     end
     foreach dev xm7_0_ xm11 xm12 xm13_0_ xm17
-      let m = @m.xdut.xcmfb.{$dev}.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcmfb.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
+      let m = @m.xcmfb.{$dev}.msky130_fd_pr__pfet_01v8[vds] - @m.xcmfb.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
       if m < cmfb
         let cmfb = m
       end

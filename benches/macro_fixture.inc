@@ -1,5 +1,5 @@
 * leeward_gm fixture: supply, reference, clock, enable, DUT and ADC load
-* Decks that include it set code and en_at, and drive the source nets sp and sn.
+* Decks that include it set code, en_at and clock_cycles, and drive the source nets sp and sn.
 
 .include ../netlist/integrator.spice
 .include ../netlist/leeward_core.spice
@@ -8,7 +8,7 @@
 .include supply_fixture.inc
 
 * 10 MHz clock and enable through 1 kOhm, 1 ns edges
-vclk clks 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
+vclk clks 0 pulse(0 {vdd} 20n 1n 1n 49n 100n {clock_cycles})
 ven ens 0 pwl(0 0 {en_at} 0 {en_at+1n} {vdd})
 rclk clks clk 1k
 ren ens en 1k

@@ -15,6 +15,7 @@ vsn sn cm dc 0
 * control
 * The default sparse solver stays, because KLU breaks .noise.
 .control
+set num_threads=1
 set filetype=ascii
 noise v(outp,outn) vsp dec 40 1k 1meg 1
 setplot noise1

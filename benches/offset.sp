@@ -15,6 +15,7 @@ vsn sn cm 0
 * control
 * The sweep steps the positive input by 10 mV either side of zero.
 .control
+set num_threads=1
 dc vsp -10m 10m 10m
 let vout = v(outp) - v(outn)
 let gain = (vout[2] - vout[0]) / 20m

@@ -32,6 +32,7 @@ vsn sn cm 0
 * Each run lasts 10 us, so the post script takes the final values from the last 2 us even when
 * the start-up is far slower than its 2 us row.
 .control
+set num_threads=1
 save v(bias_en) v(xdut.vbn) v(xdut.x1p) v(xdut.x1n) v(outp) v(outn)
 
 * from vss

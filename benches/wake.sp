@@ -3,6 +3,7 @@ leeward_gm wake: powered down with the clock running, then en rises with 100 mV 
 * parameters
 .param code=4
 .param en_at=5u
+.param clock_cycles=1000
 
 * fixture and DUT
 .include macro_fixture.inc

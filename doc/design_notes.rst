@@ -1,13 +1,95 @@
 Design notes
 ============
 
-These notes keep the failures met while the first cut of leeward-gm was designed, each with its
-cause and the fix that is now in the design. Figures come from schematic runs of the benches
-named beside them (``signoff sim signoff/leeward_gm.toml BENCH --corner CORNER``) unless a note
-says otherwise.
+These notes keep the failures met while leeward-gm was designed, each with its cause and the fix
+that is now in the design. The first cut trimmed the tail current, and the sliced transconductor
+replaced it after the first cut failed at the crossings of the specification's ranges. Figures
+come from schematic runs of the benches named beside them (``signoff sim
+signoff/leeward_gm.toml BENCH --corner CORNER``) unless a note says otherwise.
 
-Transconductor
---------------
+Sliced transconductor
+---------------------
+
+**Tail margin at ss_hot.** The first sliced plan's tail unit (nfet_01v8 W 5 L 6 at iref/11) has
+a Vdsat of 127 mV at ss_hot in single-device runs, while the pair source sits near 0.15 to 0.18 V
+at the 150 mV peak, so the tails would have kept 0 to 20 mV of margin against the 50 mV rule.
+The binding corner is ss_hot and not ss_cold, because the weak-inversion Vdsat roughly doubles
+from -40 C to 125 C. The tail unit is now W 13.5 L 2 (Vdsat 69 mV at ss_hot), the same device as
+the eleven units of the bias diode, and the smallest input-stack margin is 87.5 mV at ss_hot over
+all eight codes (``gm_cell`` bench).
+
+**Gm peaking from the drain-gate capacitors.** With the 12/5 mirrors (about 1.2 pF of gate on the
+M1 branch) and a drain-gate MIM alone, as in the first cut, outn rose by 0.9 to 1.5 dB near 3 MHz
+at code 0, and the M2-branch mirror on its own peaked by 3.6 dB at 3.6 MHz. The MIM puts a zero
+at gm(follower)/C below the two mirror poles, and the midpoint loop rings at the same frequency.
+Larger MIMs and weaker followers moved the bump but left outn near 1 dB. Without a MIM and with a
+stronger follower the AC response was flat, but the follower loop broke into a relaxation
+oscillation in the transient (HD3 -12 dBc at tt, drain1 falling to 0.04 V), which an AC run does
+not show. The followers are now lvt 2/1 at one tail unit, and each mirror drain reaches its gate
+through a 1.25 pF MIM in series with 150 kOhm of res_high_po. Gm is flat within 0.40 dB to
+2.5 MHz with at most 1.83 deg of excess phase at 250 kHz over the five corners at codes 0 and 7.
+
+**Excess phase of outn with the long copy mirror.** The copy mirror at W 5 L 16 puts about 0.9 pF
+on the copy node, a pole near 4 MHz, and outn had 2.6 to 2.9 deg of excess phase at 250 kHz at tt
+and code 0. The copies keep that W/L (0.31, about 0.3 V of overdrive at tt) at 2.5/8, which gives
+1.4 deg at tt and 1.83 deg at ss_hot. Their smaller area keeps them at the top of the noise list
+(20.8 uVrms each at tt and 125 C, against 23 to 24 uVrms in the first cut).
+
+**Trim weighting.** The plan allowed the switched slices to be weighted by a factor w. With
+identical slices (w = 1) the ``trim`` bench already lands within 2.7% of 250 kHz at every
+corner, so the slices stay identical.
+
+**Gm asymmetry between the outputs (open).** gm_n is about 5% smaller than gm_p at every corner
+(21.37 against 22.58 uS at tt, code 4). The short tails' output conductance lets the pair
+currents follow the pair sources, which move by vd/4, so the copy of M2's branch falls short of
+M1's. The CMFB absorbs the common-mode part. Longer tails would cost the ss_hot margin above.
+
+**Stale gm_cell netlist.** xschem writes its own copies of eltp and cmfb into gm_cell.spice, and
+ngspice keeps the first definition it reads. The Makefile rebuilt gm_cell.spice only when
+gm_cell.sch changed, so the first run after resizing the leaves simulated the old cells.
+build/spice/gm_cell.spice now depends on eltp.sch and cmfb.sch as well.
+
+**Device parameters of bus-notated instances.** ngspice cannot read @m.xeltp.xm1f[7]...[vds],
+because it splits the name at the first bracket. The project xschemrc sets
+``bus_replacement_char`` to ``__``, so bus-notated instances netlist as XM1F_7_ in every cell and
+the benches can read their operating points.
+
+Bias of the sliced transconductor
+---------------------------------
+
+Settling below is the worst line at codes 7 and 0, to 1% of its final voltage, with 35 pF of
+W 13.5 L 2 tail gates on the lines (``bias`` bench).
+
+**Tails short of the unit current.** A plain diode of eleven W 13.5 L 2 units sits at 0.44 to
+0.61 V, while the tails run near 0.2 V, and the tails carried 3.2 to 8.6% less than iref/11 in
+single-device runs. A cascode with its gate on vbn held the diode drains far too low, and the
+tails then carried 6 to 15% more. The reference now drops 0.3 V across a 30 kOhm res_high_po
+before a cascode whose gate sits on the pin, so the diode drains stay at 0.16 to 0.22 V and the
+unit current is within -0.9% to +1.3% of iref/11 at the five corners.
+
+**Slow start-up behind a cut-off at the pin.** With the cut-off as a transmission gate under the
+resistor and the charging current sensed in a 100 kOhm resistor, the lines took 2.32 us at
+ss_cold and 1.80 us at ff_cold. The n-switch passes the reference only up to about vdd - Vt, so
+the boost lost its drive as vbn rose. No mix of sense resistor, boost and header in fourteen
+runs kept every corner under 0.92 us. The cut-off now sits at the foot of the stack, where it has
+0.40 to 0.73 V of triode margin, and a second switch opens the sense path.
+
+**Overshoot at ff_hot.** With a resistor alone as the sense element and a strong boost, vbn
+overshot by 2 to over 5% at ff_hot and took up to 2.0 us to settle, because the boost stayed on
+for some 30 ns after vbn crossed its final value. An lvt diode across the 171 kOhm sense resistor
+now clamps it and makes the boost proportional to the charging current.
+
+**Reference source out of room at ss_cold.** With standard-Vt sense and boost devices, the pin
+rose to 1.57 V during the final approach and the reference source delivered only 5.3 to 7.6 uA.
+The lvt pair lowers the sense node by about 0.2 V, and ss_cold now settles in 0.51 us.
+
+**Two bench problems.** The unit current alternated from one 2 ns step to the next, because the
+trapezoidal rule rang in the currents that the bench's drain sources feed into the tail gates,
+so the ``bias`` bench uses Gear integration. Its switch margin first read 36 mV because it took
+the cut-off switch's Vds across the resistor as well, and now reads 538 mV at tt.
+
+First-cut transconductor
+------------------------
 
 **Gm too low with 7/11 input devices.** The plan's 7/11 lvt pairs gave 17.5 uS per side at tt
 against the 20 uS that sets f0 with the capacitors of the plan. The input devices are now 9/11,

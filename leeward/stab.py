@@ -10,13 +10,16 @@ from leeward import bench, measure
 from leeward.bench import BenchError
 from leeward.measure import MeasureError
 
-SENSE_CELL = "cmfb"
-SENSE_PORTS = ("xp", "xn")
-GATE_NETS = {"xp": "stab_gate_p", "xn": "stab_gate_n"}
-PROBES = {"xp": ("vstabp", "istabp"), "xn": ("vstabn", "istabn")}
+# The CMFB is a cell of its own in the schematic. In the extracted gm_cell it is flat, and its
+# sense gates are the gm_cell devices whose gates sit on the cell's outputs.
+SENSE_SITES = {"schematic": ("cmfb", ("xp", "xn")), "extracted": ("gm_cell", ("outp", "outn"))}
+SENSE_CELL, SENSE_PORTS = SENSE_SITES["schematic"]
+GATE_NETS = ("stab_gate_p", "stab_gate_n")
+PROBES = (("vstabp", "istabp"), ("vstabn", "istabn"))
 
 TRANSCONDUCTOR_CELL = "eltp"
 MIDPOINT_NET = "mid"
+FLAT_MIDPOINT_NET = "xeltp_mid"
 
 SWEEP = "dec 40 1 1g"
 EXTREME_CODES = (0, 7)
@@ -146,20 +149,22 @@ def device_under_test(deck, cells, top="leeward_core"):
 
 # loop break
 
-def open_sense_gates(text):
+def open_sense_gates(text, site=SENSE_SITES["schematic"]):
     """Copy of a cell netlist with probes between the CMFB's ports and its sense gates.
 
-    Every MOS in every copy of the cmfb subcircuit whose gate is xp or xn gets its gate on a net
-    of its own, and a 0 V probe source runs from the port to that net with a 0 A injection source
-    onto it. Both stay at zero until the bench alters them, so the loop is closed by default.
+    Every MOS in every copy of the site's subcircuit whose gate is one of its two sense ports (xp
+    and xn of cmfb) gets its gate on a net of its own, and a 0 V probe source runs from the port to
+    that net with a 0 A injection source onto it. Both stay at zero until the bench alters them,
+    so the loop is closed by default.
     """
+    cell, ports = site
     out, inside, moved, copies = [], False, None, 0
     pending = []
     for raw in text.splitlines():
         line = raw.strip().lower()
         if line.startswith(".subckt"):
-            inside = line.split()[1] == SENSE_CELL
-            moved = {port: 0 for port in SENSE_PORTS}
+            inside = line.split()[1] == cell
+            moved = {port: 0 for port in ports}
             out.append(raw)
             continue
         if not inside:
@@ -169,15 +174,15 @@ def open_sense_gates(text):
             pending.append(raw)
             continue
         if pending:
-            out.append(_move_gate(pending, moved))
+            out.append(_move_gate(pending, moved, ports))
             pending = []
         if line.startswith(".ends"):
             if not all(moved.values()):
-                raise BenchError("%s has no sense device on %s" % (SENSE_CELL, ", ".join(p for p in moved if not moved[p])))
-            for port in SENSE_PORTS:
-                voltage, current = PROBES[port]
-                out.append("%s %s %s dc 0 ac 0" % (voltage, GATE_NETS[port], port))
-                out.append("%s 0 %s dc 0 ac 0" % (current, GATE_NETS[port]))
+                raise BenchError("%s has no sense device on %s" % (cell, ", ".join(p for p in moved if not moved[p])))
+            for side, port in enumerate(ports):
+                voltage, current = PROBES[side]
+                out.append("%s %s %s dc 0 ac 0" % (voltage, GATE_NETS[side], port))
+                out.append("%s 0 %s dc 0 ac 0" % (current, GATE_NETS[side]))
             copies += 1
             inside = False
             out.append(raw)
@@ -186,24 +191,24 @@ def open_sense_gates(text):
         else:
             out.append(raw)
     if copies == 0:
-        raise BenchError("the netlist has no %s subcircuit" % SENSE_CELL)
+        raise BenchError("the netlist has no %s subcircuit" % cell)
     return "\n".join(out) + "\n"
 
 
-def _move_gate(physical, moved):
+def _move_gate(physical, moved, ports):
     card = " ".join(physical[:1] + [line.strip()[1:] for line in physical[1:]])
     name, nodes, model = split_card(card.lower())
     is_mos = len(nodes) == 4 and (name[0] == "m" or "fet" in model)
-    if not is_mos or nodes[1] not in SENSE_PORTS:
+    if not is_mos or nodes[1] not in ports:
         return "\n".join(physical)
-    if any(net in nodes for net in GATE_NETS.values()):
+    if any(net in nodes for net in GATE_NETS):
         raise BenchError("%s already uses a probe net" % name)
     port = nodes[1]
     moved[port] += 1
     tokens = card.split()
     if tokens[2].lower() != port:
         raise BenchError("cannot find the gate of %s on its card" % name)
-    tokens[2] = GATE_NETS[port]
+    tokens[2] = GATE_NETS[ports.index(port)]
     return " ".join(tokens)
 
 
@@ -253,10 +258,10 @@ def injection_control(loops):
     """Control lines: one voltage run and one current run for each loop, the others at zero."""
     lines = []
     for node, path in loops:
-        voltages = ["@v.%s.%s[acmag]" % (path, PROBES[port][0]) for port in SENSE_PORTS]
-        currents = ["@i.%s.%s[acmag]" % (path, PROBES[port][1]) for port in SENSE_PORTS]
-        gates = " ".join("v(%s.%s)" % (path, GATE_NETS[port]) for port in SENSE_PORTS)
-        branches = " ".join("i(v.%s.%s)" % (path, PROBES[port][0]) for port in SENSE_PORTS)
+        voltages = ["@v.%s.%s[acmag]" % (path, voltage) for voltage, _ in PROBES]
+        currents = ["@i.%s.%s[acmag]" % (path, current) for _, current in PROBES]
+        gates = " ".join("v(%s.%s)" % (path, net) for net in GATE_NETS)
+        branches = " ".join("i(v.%s.%s)" % (path, voltage) for voltage, _ in PROBES)
         lines += ["alter %s = 1" % name for name in voltages]
         lines += ["ac %s" % SWEEP, "wrdata node%d_voltage.txt %s" % (node, gates)]
         lines += ["alter %s = 0" % name for name in voltages]
@@ -299,13 +304,26 @@ def node_nets(deck, cells):
     return {1: ("%s.x1p" % dut, "%s.x1n" % dut), 2: (nets["outp"], nets["outn"])}
 
 
-def loops_of(deck, cells):
-    """Path of the CMFB on node 1 and on node 2, found from the nets its xp port reaches."""
+def sense_site(cells):
+    """Where the CMFB's sense gates are: its own cell in gm_cell's schematic, or the flat gm_cell."""
+    if "gm_cell" not in cells:
+        return SENSE_SITES["schematic"]
+    models = [split_card(card)[2] for card in cells["gm_cell"][1]]
+    if SENSE_SITES["schematic"][0] in models:
+        return SENSE_SITES["schematic"]
+    if any("fet" in model for model in models):
+        return SENSE_SITES["extracted"]
+    raise BenchError("gm_cell holds neither a cmfb nor devices of its own")
+
+
+def loops_of(deck, cells, site=SENSE_SITES["schematic"]):
+    """Path of the CMFB on node 1 and on node 2, found from the nets its sense ports reach."""
+    cell, (sense_p, sense_n) = site
     dut, nets = device_under_test(deck, cells)
-    found = instances_of(cells, "leeward_core", dut, nets, SENSE_CELL)
+    found = instances_of(cells, "leeward_core", dut, nets, cell)
     loops = []
     for node, (positive, negative) in sorted(node_nets(deck, cells).items()):
-        paths = [path for path, ports in found if ports["xp"] == positive and ports["xn"] == negative]
+        paths = [path for path, ports in found if ports[sense_p] == positive and ports[sense_n] == negative]
         if len(paths) != 1:
             raise BenchError("node %d has %d CMFBs, one expected" % (node, len(paths)))
         loops.append((node, paths[0]))
@@ -313,30 +331,43 @@ def loops_of(deck, cells):
 
 
 def midpoint_of(deck, cells):
-    """Path and input nets of the ELTP whose inputs are the core's own input pins."""
+    """Path, midpoint net and input nets of the ELTP whose inputs are the core's own input pins.
+
+    That ELTP sits in gm_cell, as a cell of its own in the schematic or flat in the extracted
+    gm_cell, where its midpoint is the net xeltp_mid.
+    """
     dut, nets = device_under_test(deck, cells)
-    found = [(path, ports) for path, ports in instances_of(cells, "leeward_core", dut, nets, TRANSCONDUCTOR_CELL)
-             if ports["inp"] == nets["inp"] and ports["inn"] == nets["inn"]]
-    if len(found) != 1:
-        raise BenchError("%d ELTPs take the input pins, one expected" % len(found))
-    path, ports = found[0]
-    cards = cells[TRANSCONDUCTOR_CELL][1]
-    if not any(MIDPOINT_NET in split_card(card)[1] for card in cards):
-        raise BenchError("%s has no net %s" % (TRANSCONDUCTOR_CELL, MIDPOINT_NET))
-    return path, ports["inp"], ports["inn"]
+    for cell, net in ((TRANSCONDUCTOR_CELL, MIDPOINT_NET), ("gm_cell", FLAT_MIDPOINT_NET)):
+        if cell not in cells:
+            continue
+        found = [(path, ports) for path, ports in instances_of(cells, "leeward_core", dut, nets, cell)
+                 if ports["inp"] == nets["inp"] and ports["inn"] == nets["inn"]]
+        if not found:
+            continue
+        if len(found) != 1:
+            raise BenchError("%d copies of %s take the input pins, one expected" % (len(found), cell))
+        path, ports = found[0]
+        if not any(net in split_card(card)[1] for card in cells[cell][1]):
+            if cell == TRANSCONDUCTOR_CELL:
+                raise BenchError("%s has no net %s" % (cell, net))
+            continue
+        return path, net, ports["inp"], ports["inn"]
+    raise BenchError("no ELTP takes the input pins")
 
 
 def stab(header, netlist, folder):
     cells_text = netlist.read_text()
+    site = sense_site(subcircuits(cells_text))
     opened = folder / "cells_stab.spice"
-    opened.write_text(open_sense_gates(cells_text))
+    opened.write_text(open_sense_gates(cells_text, site))
+    print("loops broken at the sense gates in %s" % site[0])
 
     best = measure.best_code(bench.corner_by_code(header, netlist, folder), bench.TARGET_HZ)
     codes = sorted(set(EXTREME_CODES) | {best})
 
     template = bench.compose("stab.sp", best, header, opened)
     cells = subcircuits(cells_text + template)
-    loops = loops_of(template, cells)
+    loops = loops_of(template, cells, site)
     nodes = node_nets(template, cells)
 
     margins, crossings = {}, {}
@@ -359,9 +390,9 @@ def stab(header, netlist, folder):
 
     # The midpoint follows the input common mode, so the common mode at the ELTP's gates drives
     # it. A peak in that ratio is the midpoint loop ringing.
-    path, inp, inn = midpoint_of(template, cells)
+    path, net, inp, inn = midpoint_of(template, cells)
     control = ["alter @vcm[acmag] = 1", "ac %s" % SWEEP,
-               "wrdata midpoint.txt v(%s.%s) v(%s) v(%s)" % (path, MIDPOINT_NET, inp, inn)]
+               "wrdata midpoint.txt v(%s.%s) v(%s) v(%s)" % (path, net, inp, inn)]
     run = bench.simulate(with_control(template, control), folder, "stab_midpoint")
     frequency, (midpoint, positive, negative) = complex_columns(run, "midpoint.txt", 3)
     print("midpoint of %s against its input common mode, code %d" % (path, best))

@@ -230,7 +230,44 @@ def test_loops_found_from_node_nets_in_either_order():
         text = SENSE + CORE.replace("FIRST", first).replace("SECOND", second) + TOP
         cells = stab.subcircuits(text)
         assert stab.loops_of(text, cells) == [(1, "xdut.xint1.xga.xcmfb"), (2, "xdut.xint2.xga.xcmfb")]
-        assert stab.midpoint_of(text, cells) == ("xdut.xint1.xga.xeltp", "inp", "inn")
+        assert stab.midpoint_of(text, cells) == ("xdut.xint1.xga.xeltp", "mid", "inp", "inn")
+
+
+FLAT = """.subckt gm_cell inp inn outp outn refp refn vbn vdd vss
+X0 xeltp_drain2 xeltp_mid xeltp_tail1f vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=12
+X1 xcmfb_xsum outp xcmfb_tailp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2
+X2 xcmfb_xsum outn xcmfb_tailn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2
+X3 outp xcmfb_refgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4
+X4 xcmfb_xsum outp xcmfb_tailp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2
+C0 outp vss 0.27f
+.ends
+"""
+
+
+def test_extracted_gm_cell_is_broken_at_its_output_gates():
+    schematic = stab.subcircuits(SENSE + CORE)
+    assert stab.sense_site(schematic) == ("cmfb", ("xp", "xn"))
+    core = CORE[CORE.index(".subckt eltp"):]
+    text = SENSE + FLAT + core.replace("FIRST", NODE1).replace("SECOND", NODE2) + TOP
+    cells = stab.subcircuits(text)
+    site = stab.sense_site(cells)
+    assert site == ("gm_cell", ("outp", "outn"))
+
+    opened = stab.subcircuits(stab.open_sense_gates(text, site))
+    cards = {stab.split_card(card)[0]: stab.split_card(card)[1] for card in opened["gm_cell"][1]}
+    assert cards["x1"][1] == "stab_gate_p" and cards["x4"][1] == "stab_gate_p"
+    assert cards["x2"][1] == "stab_gate_n"
+    assert cards["x3"] == ["outp", "xcmfb_refgate", "vdd", "vdd"]
+    assert cards["x0"][1] == "xeltp_mid"
+
+    assert stab.loops_of(text, cells, site) == [(1, "xdut.xint1.xga"), (2, "xdut.xint2.xga")]
+    assert stab.midpoint_of(text, cells) == ("xdut.xint1.xga", "xeltp_mid", "inp", "inn")
+
+
+def test_gm_cell_with_neither_cmfb_nor_devices_fails():
+    empty = ".subckt gm_cell inp inn outp outn\nxa inp inn outp outn other_amp\n.ends\n"
+    with pytest.raises(BenchError):
+        stab.sense_site(stab.subcircuits(empty))
 
 
 def test_loops_without_node_2_fail():
