@@ -33,9 +33,13 @@ build/spice/gm_cell_lvs.spice: cells/gm_cell.sch cells/eltp.sch cells/cmfb.sch $
 # Drawn gm_cell
 layout: build/layout/gm_cell.gds
 
+# Magic exits 0 after an error in the script and leaves the old GDS, so the GDS is removed first
+# and the log is checked.
 build/layout/gm_cell.gds: layout/gm_cell.tcl
 	@mkdir -p build/layout
+	rm -f $@
 	$(MAGIC) $< > build/layout/gm_cell.log 2>&1 < /dev/null
+	! grep -q '^Error' build/layout/gm_cell.log
 	test -s $@
 
 # Layout picture for the docs, outside CI

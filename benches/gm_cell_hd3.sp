@@ -5,14 +5,32 @@ gm_cell_hd3: worst HD3 over the eight trim codes, probing only the ports so that
 .csparam tonev={tone}
 .csparam vddv={vdd}
 
-* supply, 10 uA reference, and the trim pins through 1 kOhm (the control section sets the code)
+* supply, 10 uA reference, and the trim sources (the control section sets the code)
 .param code=0
 .include supply_fixture.inc
 
-* bias cell, enabled through 1 kOhm
-vbe bes 0 {vdd}
-rbe bes bias_en 1k
-xbias iref trim0 trim1 trim2 bias_en vbn vbt0 vbt1 vbt2 vdd 0 bias
+* bench bias: the bias cell's reference stack and line switches in kit devices, because a block
+* without a layout in the deck would make the row a schematic figure
+xrbias vbn iref 0 sky130_fd_pr__res_high_po w=0.35 l=32
+xcascode vbn iref foot 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
+xdiode foot vbn 0 0 sky130_fd_pr__nfet_01v8 w=148.5 l=2 nf=1 ad=43.07 as=43.07 pd=297.58 ps=297.58
++ nrd=0.002 nrs=0.002 sa=0 sb=0 sd=0
+vt0b t0b 0 {vdd*(1-bit0)}
+vt1b t1b 0 {vdd*(1-bit1)}
+vt2b t2b 0 {vdd*(1-bit2)}
+xpass0 vbn t0s vbt0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xpass1 vbn t1s vbt1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xpass2 vbn t2s vbt2 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xdown0 vbt0 t0b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xdown1 vbt1 t1b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xdown2 vbt2 t2b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
 * input at the common mode, through the fixture's 1 kOhm per side
 vcm cm 0 {vcm}
@@ -45,9 +63,15 @@ foreach code 0 1 2 3 4 5 6 7
   let on0 = vddv*b0
   let on1 = vddv*b1
   let on2 = vddv*b2
+  let off0 = vddv - on0
+  let off1 = vddv - on1
+  let off2 = vddv - on2
   alter vt0 dc = $&on0
   alter vt1 dc = $&on1
   alter vt2 dc = $&on2
+  alter vt0b dc = $&off0
+  alter vt1b dc = $&off1
+  alter vt2b dc = $&off2
 
   * third harmonic over one period, after one period of settling
   let period = 1/tonev
