@@ -109,21 +109,17 @@ phase at 250 kHz (an AC run of the eltp alone at tt, outside signoff).
 0.81 uA and 0.55 uA where equal currents were wanted, because narrow-width effects differ with
 W. Every ratio is now made of repeated unit devices.
 
-**Common-mode loop margin at ss_cold.** The CMFB loop had 59 degrees of phase margin at ss_cold
-with 0.3 pF per side on the node. The CMFB's NMOS correction copies went from 2/10 to 1/5,
-which moves their pole out and gives 64.4 degrees at ss_cold, 68.6 degrees at tt and 88.8
-degrees with 2.3 pF per side. These figures come from a loop-gain run on the gm_cell alone. The
-``stab`` bench, which breaks each loop in place inside leeward_core, gives 87.4 to 90.4 degrees
-on both nodes at all five corners with the load grounded, floating or disconnected and at codes
-0, 7 and the best code. The worst case is 87.4 degrees at ff_hot (node 2, load floating, code 7,
-unity gain at 0.53 MHz). Its midpoint run shows 0.18 to 0.28 dB of peaking at 3.0 to 4.0 MHz
-in the ratio of the ELTP's mid node to the common mode at its gates.
+**Common-mode loop margin at ss_cold.** The first cut's CMFB loop had 59 degrees of phase margin
+at ss_cold with 0.3 pF per side on the node. Its NMOS correction copies went from 2/10 to 1/5,
+which moved their pole out and gave 64.4 degrees at ss_cold, in a loop-gain run on the gm_cell
+alone. The ``stab`` bench, which breaks each loop in place inside leeward_core, later gave 87.4 to
+90.4 degrees on both nodes at the five corners for the first cut.
 
 **A bench artefact.** An ngspice ``alter`` of a combined DC and tone source printed ``=``
 instead of a value, so the ``gm_cell`` bench keeps its DC and tone sources separate.
 
-Bias
-----
+First-cut bias
+--------------
 
 **Slow start-up.** A plain diode on the reference mirror took 1.34 us to charge the roughly
 25 pF of tail gates on vbn, against the 2 us start-up row. A boost now helps while vbn is
@@ -132,15 +128,76 @@ device adds 40 times that surplus to vbn. Once vbn nears its final value the sin
 whole current and the boost is off. vbn now settles within 1% in 0.42 to 0.60 us over the
 three corners, in a transient run of the bias cell alone, outside signoff.
 
-**Common-mode start-up misses 2 us.** The ``start`` bench releases the bias with ``pre`` held
-low and all four integrator nodes at vss, then at vdd. vbn settles within 1% in 0.37 to 0.41 us
-from vdd, but the slowest node common mode takes 4.92 us at tt, 4.80 us at ss_cold, 4.74 us at
-ff_hot, 5.51 us at ss_hot and 3.89 us at ff_cold, every time node 2 starting from vdd. From vdd,
-node 2 falls at about 0.13 V/us between 1 and 3 us at tt. With 4.3 pF per side that is about
-0.54 uA, close to the CMFB's whole correction range, so the common mode slews on the CMFB.
-From vss, vbn also sits about 1% high until the nodes have recovered (3.0 us at tt and ff_hot,
-against 0.5 us at ss_cold). The row stays pending. In the macro the sequencer holds the nodes
-with the precharge for the first 2.2 us after bias_en, which this bench leaves out on purpose.
+**Common-mode start-up with the precharge off.** The first ``start`` bench released the bias
+with ``pre`` held low and all four integrator nodes at vss, then at vdd. vbn settled within 1% in
+0.37 to 0.41 us, but node 2 starting from vdd took 4.92 us at tt (3.89 to 5.51 us over the five
+corners) on the first cut, because the common mode slewed on the CMFB's whole correction current
+(about 0.54 uA on 4.3 pF per side). In every power-down state the sequencer holds ``pre`` high,
+and it keeps it high for 22 clock cycles after bias_en rises, so the bench now drives ``pre`` the
+same way. The precharge pulls the nodes to the input common mode while the bias comes up, and the
+CMFB takes over with the nodes already in place.
+
+Benches
+-------
+
+**Control variable in a file name.** ``wrdata start_$level.txt`` inside a ``foreach`` failed with
+"level.txt: no such variable", because ngspice reads the whole ``$level.txt`` as the name. The
+start deck has two plain blocks (from vss, from vdd) instead of a loop.
+
+**PWL edge lost on reset.** ``alterparam`` needs a ``reset`` before the second run, and the reset
+drops the PWL that was altered onto the fixture's bias_en source. The edge is altered in again
+after the reset.
+
+**Reference break loaded the node it measured.** The stab method's known-answer test first fed
+the feedback transconductors' control node through 1 Gohm, which loaded the 10 kohm sum node and
+left a 1.2e-5 error at low frequency. With 1e15 ohm the method and the reference agree within
+1e-9.
+
+**Sign check against the sweep start.** The phase-margin check first refused a loop whose phase
+at the first point was beyond 45 degrees, and a test loop with a pole at the sweep's first
+frequency tripped it. The sweep now starts at 1 Hz and the check refuses only 90 degrees or
+more, which a swapped sign (180 degrees) still trips.
+
+**Missing start record.** ``measure.read_columns`` raised FileNotFoundError for a missing
+record, which the post script's handler did not catch. The post script checks that each record
+exists and raises MeasureError.
+
+**Two threads per deck.** ngspice here is built with OpenMP and runs two threads unless told
+otherwise, so the plain decks, whose runs signoff starts in parallel, overloaded the eight cores.
+Every deck now sets ``num_threads=1``.
+
+**func too slow for CI.** With the sliced cells the 54 us ``func`` run took about 20 minutes per
+corner. In a 6 us run at tt, the 10 MHz clock's edges cost three quarters of the time (173 s
+against 44 s with the clock held low), while KLU saved 6% and a 10 ns step limit nothing. The
+clock is only needed while the macro wakes, so ``func`` now stops it 12 us after ``en`` rises,
+after ``ready``. The ``wake`` bench keeps it running, and its idd_active is taken with the clock
+running after ``ready``.
+
+Layout
+------
+
+**Latch-up rules.** Magic's full rules reported LU.2 and LU.3 (83 hits, KLayout was clean),
+because each row's only tap stripe sat under its track channel and the tops of the 13.5 um tails
+and the 12 um PMOS were more than 15 um from a tap. A second tap stripe on local interconnect
+now runs just under each row's diffusion.
+
+**Wire loads and LVS.** LVS refuses the estimated wire-load capacitors. They carry
+``lvs_ignore=open`` in eltp.sch and cmfb.sch, and gm_cell is netlisted a second time with
+``lvs_ignore`` set for LVS. The bare ELTPs that stay schematic keep their loads.
+
+**Probes in a flat cell.** The ``gm_cell`` bench reads device operating points inside the ELTP
+and CMFB by name, which the flat extracted gm_cell does not have. It now places the schematic
+eltp and cmfb itself, and the ``gm_cell_hd3`` bench (HD3 only, from the ports) serves the drawn
+block's configuration. The ``stab`` bench breaks the extracted gm_cell at the devices whose gates
+sit on its outputs, which are the CMFB's sense pairs.
+
+**Bias without a layout.** The first ``gm_cell_hd3`` bench used the bias cell, which is not drawn,
+so sign-off judged the row on the schematic. The bench now builds the bias cell's reference stack
+and line switches from kit devices.
+
+**A script error left the old GDS.** Magic exits 0 after an error in its script and leaves the
+last GDS in place, so a layout fault that broke the script was simulated on the unchanged cell.
+The Makefile now removes the GDS first and fails on an error in Magic's log.
 
 Precharge
 ---------
@@ -179,16 +236,14 @@ Netlisting
 ----------
 
 The gm_cell netlist written by xschem carries its own copies of eltp and cmfb, so ngspice
-prints "redefinition of .subckt eltp, ignored" in every bench. The copies are identical, and
-the warning is expected.
+prints "redefinition of .subckt eltp, ignored" where the schematic gm_cell is simulated. The
+copies are identical, and the warning is expected.
 
 Rows not met
 ------------
 
-**THD stretch goal.** The stretch row asks for -50 dBc at tt. The trimmed filter gives
--46.5 dBc there, which matches the plan's estimate of one ELTP's HD3 less 0.5 dB. The stretch
-row gates nothing, and no attempt at it has been made yet.
-
-**THD margin at ss_cold.** The binding row is met at ss_cold with -41.3 dBc, a margin of only
-1.3 dB against -40 dBc. The extracted core will add wire capacitance and may cost part of that
-margin.
+**THD stretch goal.** The stretch row asks for -50 dBc at tt. The first cut gave -46.5 dBc. The
+sliced transconductor raised the overdrive by 14% and gives -49.62 dBc (CI run, schematic).
+HD3 follows 1/Vov^2, so about 2.5% more overdrive would meet it, but each finger's gm would fall
+by about 4% and ss_hot, already at code 7 and 244.9 kHz, would move near -6% of 250 kHz. The
+stretch row gates nothing and stays listed.
