@@ -51,7 +51,7 @@ build/spice/gm_cell.spice now depends on eltp.sch and cmfb.sch as well.
 
 **Device parameters of bus-notated instances.** ngspice cannot read @m.xeltp.xm1f[7]...[vds],
 because it splits the name at the first bracket. The project xschemrc sets
-``bus_replacement_char`` to ``__``, so bus-notated instances netlist as XM1F_7_ in every cell and
+``bus_replacement_char`` to ``__``, so bus-notated instances netlist as ``XM1F_7_`` in every cell and
 the benches can read their operating points.
 
 Bias of the sliced transconductor

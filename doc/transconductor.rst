@@ -154,7 +154,7 @@ Shared parts
    * - PMOS mirror and its copies (six)
      - pfet_01v8 W 12, L 5
      - the mirror gate must stay at least 0.15 V above vss at the top-code peak current (about
-       8.9 uA) at ss_cold, where |Vtp| is 1.18 V, so that the follower's sink keeps its
+       8.9 uA) at ss_cold, where the PMOS threshold is 1.18 V, so that the follower's sink keeps its
        headroom (T-2); no larger, because the mirror is the second noise term
    * - lvt followers of the low-voltage mirror
      - nfet_01v8_lvt W 2, L 1, each on one tail unit from vbn
