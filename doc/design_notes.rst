@@ -135,7 +135,9 @@ corners) on the first cut, because the common mode slewed on the CMFB's whole co
 (about 0.54 uA on 4.3 pF per side). In every power-down state the sequencer holds ``pre`` high,
 and it keeps it high for 22 clock cycles after bias_en rises, so the bench now drives ``pre`` the
 same way. The precharge pulls the nodes to the input common mode while the bias comes up, and the
-CMFB takes over with the nodes already in place.
+CMFB takes over with the nodes already in place. With the sliced CMFB's larger correction range,
+the pre-low case at tt takes 2.20 us from vdd (the ``start`` deck of a CI-style run with ``pre``
+held low, schematic gm_cell, run once outside signoff), against 4.92 us for the first cut.
 
 Benches
 -------
