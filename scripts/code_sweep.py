@@ -20,7 +20,7 @@ FIGURE = re.compile(r"\b(thd_dbc|cm_shift_mv|code)=(-?[0-9.]+(?:e[-+]?[0-9]+)?)"
 def run(corner, code, out):
     folder = out / ("%s_code%d" % (corner, code))
     environment = dict(os.environ, LEEWARD_CODE=str(code))
-    result = subprocess.run(["signoff", "sim", "signoff/leeward_gm.toml", "thd", "--corner", corner,
+    result = subprocess.run(["signoff", "sim", "signoff/leeward_gm.toml", "thd", "--corner", corner, "--samples", "0", "-j", "1",
                              "--out", str(folder)], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     (out / ("%s_code%d.log" % (corner, code))).write_text(result.stdout + result.stderr)

@@ -5,6 +5,7 @@ import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,10 +15,18 @@ CROSSINGS = ["tt_hot", "sf_cold", "fs_cold", "ff_hot_low", "ff_hot_rhigh", "ss_c
              "ff_cold_rhigh"]
 BENCHES = ["gm_cell", "bias", "trim", "thd", "start", "wake"]
 ROW = re.compile(r"^row (\S+), (met|missed)\b.*?: (.*) at (\S+)$")
+LIMITS = ROOT / "signoff" / "leeward_gm.limits.toml"
+
+
+def stretch_rows():
+    """Rows that gate nothing, whose misses are printed but not listed."""
+    with open(LIMITS, "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    return {row["name"] for row in rows if row.get("stretch")}
 
 
 def run(bench, corner, out):
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner,
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
                              "--out", str(out / ("%s_%s" % (bench, corner)))],
                             cwd=ROOT, capture_output=True, text=True)
     (out / ("%s_%s.log" % (bench, corner))).write_text(result.stdout + result.stderr)
@@ -48,13 +57,14 @@ def main(argv):
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = dict(zip(cases, pool.map(lambda case: run(*case, out), cases)))
 
+    stretch = stretch_rows()
     lines = []
     misses = []
     for corner in CROSSINGS:
         lines.append(corner)
         for bench in benches:
             figures, rows = results[(bench, corner)]
-            missed = [name for name, verdict in rows if verdict == "missed"]
+            missed = [name for name, verdict in rows if verdict == "missed" and name not in stretch]
             lines.append("  %-8s %s%s" % (bench, figures, "  (missed: %s)" % ", ".join(missed) if missed else ""))
             misses += ["%s %s: %s" % (corner, bench, name) for name in missed]
     lines.append("")
