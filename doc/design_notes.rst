@@ -312,6 +312,86 @@ overdrive changes (it does not), but because fc rises with the code and the 50 k
 further below it. At each corner's best code (3, 3, 3, 7 and 0) the figures match the ``thd``
 row. The first cut gave -34.5 dBc at ss_cold's code 0 and -6.8 dBc at tt and 125 C's code 7.
 
+Crossings
+---------
+
+``make crossings`` runs the shortest bench of each block once at the crossings of the
+specification's ranges that the five locked corners leave out (``crossings/leeward_gm.toml``
+adds them to the locked ones), with the extracted gm_cell in both integrators and no mismatch.
+The table below is from that run. Every row that these benches hold is met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - gm_cell HD3, margin
+     - bias unit current, settling
+     - trim: fc (code)
+     - thd (CM shift)
+     - start
+     - wake: settle, idd_active
+   * - tt, 1.8 V, 125 C
+     - -53.2 dBc, 111.6 mV
+     - 0.909 uA, 0.42 us
+     - 245.8 kHz (5)
+     - -52.9 dBc (9 mV)
+     - 1.19 us
+     - 6.71 us, 228 uA
+   * - sf, 1.71 V, -40 C
+     - -46.0 dBc, 138.9 mV
+     - 0.904 uA, 0.37 us
+     - 243.6 kHz (1)
+     - -45.6 dBc (7 mV)
+     - 1.20 us
+     - 6.78 us, 165 uA
+   * - fs, 1.71 V, -40 C
+     - -46.0 dBc, 90.2 mV
+     - 0.904 uA, 0.52 us
+     - 239.4 kHz (1)
+     - -45.3 dBc (8 mV)
+     - 1.30 us
+     - 6.81 us, 164 uA
+   * - ff, 1.71 V, 125 C, low passives
+     - -52.8 dBc, 133.9 mV
+     - 0.918 uA, 0.51 us
+     - 243.0 kHz (3)
+     - -52.6 dBc (7 mV)
+     - 1.11 us
+     - 6.77 us, 199 uA
+   * - ff, 1.89 V, 125 C, high passives
+     - -52.5 dBc, 137.7 mV
+     - 0.898 uA, 0.40 us
+     - 244.1 kHz (6)
+     - -52.2 dBc (9 mV)
+     - 1.29 us
+     - 6.74 us, 244 uA
+   * - ss, 1.71 V, -40 C, low passives
+     - -46.6 dBc, 90.7 mV
+     - 0.915 uA, 0.48 us
+     - 235.3 kHz (0)
+     - -45.8 dBc (8 mV)
+     - 1.20 us
+     - 6.90 us, 150 uA
+   * - ss, 1.71 V, 125 C, low passives
+     - -53.9 dBc, 83.9 mV
+     - 0.926 uA, 0.59 us
+     - 247.7 kHz (4)
+     - -53.3 dBc (10 mV)
+     - 1.15 us
+     - 6.66 us, 214 uA
+   * - ff, 1.71 V, -40 C, high passives
+     - -45.4 dBc, 137.8 mV
+     - 0.896 uA, 0.42 us
+     - 246.4 kHz (2)
+     - -45.1 dBc (7 mV)
+     - 1.32 us
+     - 6.74 us, 180 uA
+
+The only figure near a target is fc at ss with low passives and -40 C, where code 0 gives
+235.3 kHz, 5.9% under 250 kHz. The row allows 12%, and the 6% aim applies to the locked corners.
+The powered-down current stays under 0.13 uA at every crossing. The first cut, run the same way,
+collapsed at tt and 125 C (-6.8 dBc) and gave -36.2 dBc at ss and ff at -40 C with low passives.
+
 Rows not met
 ------------
 
