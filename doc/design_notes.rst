@@ -318,7 +318,8 @@ Crossings
 ``make crossings`` runs the shortest bench of each block once at the crossings of the
 specification's ranges that the five locked corners leave out (``crossings/leeward_gm.toml``
 adds them to the locked ones), with the extracted gm_cell in both integrators and no mismatch.
-The table below is from that run. Every row that these benches hold is met at every crossing.
+The table below is from that run. Every row that these benches hold is met at every crossing,
+leaving out the stretch row, which asks for -50 dBc at tt only.
 
 .. list-table::
    :header-rows: 1

@@ -13,13 +13,20 @@ share a low-voltage PMOS mirror that holds the midpoint gate at (V1+V2)/2, which
 the transconductance and in return cancels the leading cubic term. Four of them make a
 Tow-Thomas-style biquad.
 
+Each ELTP is built from 15 identical slices, and the trim code switches whole slices on and off
+(8 + code of them). Every slice that is on runs at the same unit current, iref/22 per input
+device, so the overdrive, and with it the distortion and the headroom, does not depend on the
+code. The trim moves Gm in proportion to the number of slices and puts fc within 3% of 250 kHz at
+every corner. One ELTP with its CMFB (gm_cell) is drawn in Magic, and both integrators use its
+extracted netlist. The transconductor document in `doc/` explains the slices and their sizes.
+
 ```
                  +------------------------------ leeward_gm ------------------------------+
  inp, inn ------>|  integrator 1 (C1 = 18 pF)            integrator 2 (C2 = 8 pF + load)   |
  (1 kOhm each)   |  gm_cell: ELTP + CMFB  --> node 1 --> gm_cell: ELTP + CMFB --> node 2 --|--> outp, outn
                  |  eltp (feedback, crossed) <-- node 2  eltp (damping, crossed) <-- node 2|    (2 pF each)
                  |  precharge: res_high_po divider, ties both nodes to the input CM        |
- iref 10 uA ---->|  bias: reference mirror, 3-bit tail trim, power-down switches           |
+ iref 10 uA ---->|  bias: reference stack, slice-trim lines, power-down switches          |
  trim[2:0] ----->|        ^ bias_en, pre                                                   |
  clk 10 MHz ---->|  wake_seq: clock gate and synchroniser on vdd, counter on vdd_sw ------|--> ready
  en ------------>|  pfet header onto vdd_sw                                               |
@@ -35,7 +42,7 @@ Tow-Thomas-style biquad.
 | iref | input | 10 uA reference current into the macro; in power-down it is cut off and the pin rises to vdd |
 | clk | input | 10 MHz clock, needed only while the macro wakes |
 | en | input | high wakes the macro, low powers it down at once; must be low while vdd ramps up |
-| trim0, trim1, trim2 | input | tail-current trim code, 0 to 7 (4 is mid-scale) |
+| trim0, trim1, trim2 | input | slice trim code, 0 to 7: 8 + code of the 15 slices of every ELTP are on (trim2 is the most significant bit) |
 | ready | output | high once the output is valid, 85 clock cycles after the sequencer releases the bias |
 | vdd, vss | supply | 1.71 to 1.89 V |
 
@@ -83,8 +90,11 @@ passes.
 The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, Magic, Yosys with `read_slang`, ngspice,
 Python 3 with numpy and pytest, and `signoff`, the project's sign-off command.
 
-    make          # netlists the xschem cells, draws gm_cell, synthesises the sequencer and converts it to SPICE
-    make test     # pytest, then signoff run on every configuration in signoff/, then signoff/pending
+    make            # netlists the xschem cells, draws gm_cell, synthesises the sequencer and converts it to SPICE
+    make test       # pytest, then signoff run on every configuration in signoff/, then signoff/pending
+    make sweep      # thd bench at every trim code and corner, outside CI
+    make crossings  # each block's shortest bench at the crossings of the specification's ranges, outside CI
+    make picture    # the layout picture in doc/
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, which is the one list of what is not met
@@ -94,8 +104,9 @@ or not built yet. A whole `make test` took 11 minutes on 8 cores.
 
 | folder | contents |
 |---|---|
-| `cells/` | xschem leaf cells: eltp, cmfb, gm_cell, bias, precharge (written by the scripts in `scripts/`) |
+| `cells/` | xschem leaf cells drawn as circuits: eltp, cmfb, gm_cell, bias, precharge |
 | `layout/` | the Magic script that draws gm_cell |
+| `crossings/` | the configuration that adds the crossings of the specification's ranges to the locked corners |
 | `netlist/` | hand-written SPICE above the leaves: integrator, leeward_core, leeward_gm |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
 | `benches/` | ngspice decks and fixtures, one bench per figure prefix |
