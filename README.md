@@ -56,34 +56,47 @@ The clock inside the sequencer then stops, so no logic switches while the ADC co
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/leeward_gm.toml` that `make test` runs
-in CI, on the schematic netlists of every block. gm_cell is drawn and passes DRC and LVS in its own
-configuration (`signoff/gm_cell.toml`), but the filter rows below still use its schematic, and no
-figure comes from a model. Each row shows the worst figure over the corners that the row names (tt at 1.8 V
-and 27 C, ss_cold at 1.71 V and -40 C, ff_hot at 1.89 V and 125 C).
+Every figure below comes from the clean-clone run of `.ci/run` (`make test`) that was made for
+this revision, at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, high
+passives), ff_hot (1.89 V, 125 C, low passives), ss_hot (1.71 V, 125 C, high passives) and ff_cold
+(1.71 V, -40 C, low passives). Each row shows its worst figure over the corners it names. gm_cell
+is drawn, and its extraction stands in both integrators in every bench of the filter
+(`signoff/leeward_gm.toml`), so the filter rows come from the extracted gm_cell with every other
+block as its schematic. signoff labels them "on the schematic" because the other blocks are not
+drawn. No figure comes from a model, because the model is not built yet.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| THD, 300 mVpp at 50 kHz, at the corner's best trim code | at most -40 dBc | -41.2 dBc | ss_cold | met on the schematic (the extracted core is still to come) |
-| THD stretch goal | at most -50 dBc | -46.5 dBc | tt | missed (stretch, gates nothing) |
-| input-referred offset, sigma of 50 samples | at most 4 mV | 3.41 mV | tt | met |
-| corner frequency at the best trim code | 220 to 280 kHz | 244.8 kHz | ff_hot | met (249.4 kHz at tt, 249.7 kHz at ss_cold) |
-| corner frequency at mid-scale code (untrimmed spread) | reported | 232.8 to 266.6 kHz | ff_hot, ss_cold | reported |
-| output noise, 1 kHz to 1 MHz, estimated from .noise | at most 150 uVrms | 120.0 uVrms | tt at 125 C | met (100.9 uVrms at 27 C) |
-| wake-up, output within 1% after the en edge | at most 10 us | 6.73 us | ff_hot | met on the schematic, sequencer's transistors in the run |
-| supply current, active | at most 300 uA | 149.2 uA | tt | met |
-| supply current, powered down, clock running | at most 1 uA | 0.028 uA | ff_hot | met |
-| passband gain at 25 kHz, whole macro | -1 to 1 dB | -0.12 dB | ss_cold | met (-0.11 dB at tt) |
-| rejection of a 2.5 MHz ripple tone | at least 30 dB | 40.1 dB | ss_cold | met (41.0 dB at tt) |
-| smallest Vds - Vdsat in the ELTP input stack (own row) | at least 50 mV | 89.9 mV | ss_cold | met |
-| common-mode loop phase margin | at least 60 deg | | | no stab bench yet (pending) |
-| bias and common-mode start-up | at most 2 us | | | no start bench yet (pending) |
-| model THD against the extracted filter | within 3 dB | | | no model yet (pending) |
-| sequencer bench, slack and routing | 0 failures, 0 ns, 0 violations | | | no logic bench or flow yet (pending) |
+| row | limit | worst | where | source | status |
+|---|---|---|---|---|---|
+| THD, 300 mVpp at 50 kHz, at the corner's best code | at most -40 dBc | -45.4 dBc | ff_cold | extracted gm_cell | met (-49.4 dBc at tt) |
+| THD stretch goal | at most -50 dBc | -49.4 dBc | tt | extracted gm_cell | missed (stretch, gates nothing) |
+| THD in each of ten mismatch samples (own row) | at most -40 dBc | -49.1 dBc | tt, sample 8 | extracted gm_cell | met |
+| input-referred offset, sigma of 50 samples | at most 4 mV | 3.85 mV | tt | extracted gm_cell | met (3.79 mV at ss_cold) |
+| corner frequency at the best code | 220 to 280 kHz | 243.5 to 255.2 kHz | ss_hot, ss_cold | extracted gm_cell | met, within 2.6% of 250 kHz |
+| corner frequency at mid-scale code (untrimmed spread) | reported | 194.4 to 378.1 kHz | ss_hot, ff_cold | extracted gm_cell | reported |
+| output noise, 1 kHz to 1 MHz, estimated from .noise | at most 150 uVrms | 124.0 uVrms | tt at 125 C | extracted gm_cell | met (106.0 uVrms at 27 C) |
+| wake-up, output within 1% after the en edge | at most 10 us | 6.77 us | ff_hot | extracted gm_cell, sequencer's transistors | met |
+| supply current, active | at most 300 uA | 196.6 uA | tt | extracted gm_cell | met |
+| supply current, powered down, clock running | at most 1 uA | 0.122 uA | ff_hot | extracted gm_cell, sequencer's transistors | met |
+| passband gain at 25 kHz, whole macro | -1 to 1 dB | -0.14 dB | ss_cold | extracted gm_cell | met (-0.13 dB at tt) |
+| rejection of a 2.5 MHz ripple tone | at least 30 dB | 35.2 dB | ff_cold | extracted gm_cell | met (42.6 dB at tt) |
+| common-mode loop phase margin, both nodes, three loads, codes 0, 7 and best | at least 60 deg | 78.1 deg | ff_cold | extracted gm_cell | met |
+| bias and common-mode start-up from vss and from vdd | at most 2 us | 1.40 us | ss_cold | extracted gm_cell | met |
+| HD3 of gm_cell alone, worst of eight codes (gm_cell configuration) | at most -40 dBc | -45.5 dBc | ff_cold | extracted gm_cell | met, with DRC and LVS clean |
+| smallest Vds - Vdsat in the ELTP input stack, eight codes (own row) | at least 50 mV | 87.5 mV | ss_hot | schematic | met |
+| mirror PMOS Vsd - Vsdsat at code 7 (own row) | at least 100 mV | 289.8 mV | ss_hot | schematic | met |
+| lowest mirror gate at code 7 (own row) | at least 150 mV | 262.0 mV | ss_cold | schematic | met |
+| smallest Vds - Vdsat in the CMFB (own row) | at least 50 mV | 207.9 mV | ss_cold | schematic | met |
+| model THD against the extracted filter | within 3 dB | | | | no model yet (pending) |
+| sequencer bench, slack and routing | 0 failures, 0 ns, 0 violations | | | | no logic bench or flow yet (pending) |
 
-The planted fault, a patch that feeds the second integrator's damping transconductor with the
-output pins in the wrong order, fails the typical passband gain row, so the faults check
-passes.
+Two planted faults are caught. A patch that feeds the second integrator's damping transconductor
+with the output pins in the wrong order fails the thd row, and a patch to the layout script that
+puts the ELTP's M4 fingers on the wrong tail fails LVS.
+
+The crossings of the specification's ranges that the locked corners leave out (tt at 125 C, sf
+and fs at -40 C, ff at 125 C and 1.71 V, and passives against transistors) and a sweep of every
+trim code at every corner were run once outside CI (`make crossings`, `make sweep`). Every row
+held there, and the design notes keep both tables.
 
 ## Building and testing
 
@@ -98,7 +111,7 @@ Python 3 with numpy and pytest, and `signoff`, the project's sign-off command.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, which is the one list of what is not met
-or not built yet. A whole `make test` took 11 minutes on 8 cores.
+or not built yet. A whole `make test` took 29 minutes on 8 cores.
 
 ## Layout of the repository
 
@@ -113,4 +126,4 @@ or not built yet. A whole `make test` took 11 minutes on 8 cores.
 | `leeward/` | bench commands and measurement code in Python |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their input cases and the planted faults |
-| `doc/` | design review table and design notes |
+| `doc/` | the transconductor document, design review table, design notes and the layout picture |
