@@ -128,7 +128,7 @@ the rest by hand. Its findings are T-1 to T-6.
      - serious
      - Mirror PMOS sized for the top code at ss_hot (T-2), and the CMFB tails sit on the slice
        lines, so its correction range follows the branch current.
-     - ``thd`` and ``func`` at ss_hot (-52.8 dBc and 0.13 dB in the CI run), the code sweep
+     - ``thd`` and ``func`` at ss_hot (-52.8 dBc and -0.13 dB in the CI run), the code sweep
        at every corner and the crossings table (design notes)
    * - DR-11
      - Code 7 reaches only 204.7 kHz at ss_hot and 210.8 kHz at ff with high passives, and code 0
