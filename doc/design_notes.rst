@@ -54,6 +54,14 @@ because it splits the name at the first bracket. The project xschemrc sets
 ``bus_replacement_char`` to ``__``, so bus-notated instances netlist as ``XM1F_7_`` in every cell and
 the benches can read their operating points.
 
+**Offset scatter between 50-sample runs.** The offset row's 50 fixed-seed samples gave
+2.73 mV at tt with the schematic gm_cell and 3.85 mV with the extracted one, because the two
+netlists draw different samples. With 300 samples at tt (``signoff sim ... offset --samples
+300``, once outside CI) the schematic gives 3.07 mV and the extracted gm_cell 3.29 mV, close to
+the review's estimate of 3.1 mV, so the 50-sample figure scatters by about a sixth either way.
+The PMOS mirror is the largest offset term (about three quarters of the variance in the
+review's estimate), so a larger mirror is the first step if margin is wanted.
+
 Bias of the sliced transconductor
 ---------------------------------
 
