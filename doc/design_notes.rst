@@ -404,8 +404,32 @@ collapsed at tt and 125 C (-6.8 dBc) and gave -36.2 dBc at ss and ff at -40 C wi
 Rows not met
 ------------
 
-**THD stretch goal.** The stretch row asks for -50 dBc at tt. The first cut gave -46.5 dBc. The
-sliced transconductor raised the overdrive by 14% and gives -49.62 dBc (CI run, schematic).
-HD3 follows 1/Vov^2, so about 2.5% more overdrive would meet it, but each finger's gm would fall
-by about 4% and ss_hot, already at code 7 and 244.9 kHz, would move near -6% of 250 kHz. The
-stretch row gates nothing and stays listed.
+**THD stretch goal.** The stretch row asks for -50 dBc at tt. The first cut gave -46.5 dBc. Three
+attempts have been made, the last two as schematic runs outside CI (``signoff sim ... --schematic``
+in a scratch copy, not adopted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - THD at tt, best code
+     - what it costs
+   * - 1 (built)
+     - sliced transconductor, 14% more overdrive than the first cut
+     - -49.62 dBc on the schematic, -49.42 dBc with the extracted gm_cell (CI run)
+     - none
+   * - 2
+     - input fingers L 13 instead of 12, about 4% more overdrive
+     - -50.01 dBc on the schematic
+     - each finger's gm falls by about 4%, so ss_hot reaches only 234.2 kHz at code 7 (-6.3%,
+       outside the 6% aim), and the ss_hot stack margin falls from 87.5 to 77.8 mV
+   * - 3
+     - L 13, with the 1-, 2- and 4-slice groups scaled by 1.1 (fingers W 0.99, tails W 14.85)
+     - -50.21 dBc on the schematic
+     - fc at the best code within 3.4% at ff_cold, ff_hot, ss_cold and ss_hot; the layout would
+       have to be redrawn and the extraction costs about 0.2 dB, so the margin on the drawn cell
+       would be near zero
+
+The stretch row gates nothing. Attempt 3 is the candidate for the next revision of the drawn
+cell, together with a larger PMOS mirror for offset margin.
