@@ -1,4 +1,4 @@
-"""Draw a GDS as a PNG, for the layout picture in doc/transconductor.rst."""
+"""Draw a GDS as a PNG, for the layout picture in the transconductor document."""
 
 import argparse
 import os
