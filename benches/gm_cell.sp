@@ -44,6 +44,8 @@ set gate_text = 10000
 set cmfb_text = 1000
 set flat_text = 0
 set phase_text = 0
+let checked = 0
+let finite = 0
 
 foreach code 0 1 2 3 4 5 6 7
 
@@ -73,6 +75,8 @@ foreach code 0 1 2 3 4 5 6 7
   let h1 = sqrt(mean(id*sin(phase))^2 + mean(id*cos(phase))^2)
   let h3 = sqrt(mean(id*sin(3*phase))^2 + mean(id*cos(3*phase))^2)
   let hd3 = 20*log10(h3/h1)
+  let checked = checked + 1
+  let finite = finite + (hd3 gt -1e12)
   echo "code $code: hd3 $&hd3 dBc"
   if hd3 > $hd3_text
     set hd3_text = $&hd3
@@ -86,7 +90,11 @@ foreach code 0 1 2 3 4 5 6 7
     let in = i(vsensen)
     let center = floor(length(vd)/2)
     let gmp = 1e6*(ip[center+1] - ip[center-1])/(vd[center+1] - vd[center-1])
+    let checked = checked + 1
+    let finite = finite + (gmp gt -1e12)
     let gmn = 1e6*(in[center+1] - in[center-1])/(vd[center+1] - vd[center-1])
+    let checked = checked + 1
+    let finite = finite + (gmn gt -1e12)
     let idd = -1e6*i(vdda)[center]
     let icm = 1e9*(ip[center] + in[center])/2
     set gmp_text = $&gmp
@@ -103,7 +111,11 @@ foreach code 0 1 2 3 4 5 6 7
       let g = i($out)/v(sp, sn)
       let db = 20*log10(abs(g)/abs(g[0]))
       let dev = vecmax(abs(db))
+      let checked = checked + 1
+      let finite = finite + (dev gt -1e12)
       let ph = abs(180/pi*(cph(g[24]) - cph(g[0])))
+      let checked = checked + 1
+      let finite = finite + (ph gt -1e12)
       if dev > $flat_text
         set flat_text = $&dev
       end
@@ -135,12 +147,16 @@ foreach code 0 1 2 3 4 5 6 7
     let worst = 1
     foreach dev $lvt
       let m = @m.xeltp.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xeltp.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let checked = checked + 1
+      let finite = finite + (m gt -1e12)
       if m < worst
         let worst = m
       end
     end
     foreach dev $nfet
       let m = @m.xeltp.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xeltp.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+      let checked = checked + 1
+      let finite = finite + (m gt -1e12)
       if m < worst
         let worst = m
       end
@@ -148,6 +164,8 @@ foreach code 0 1 2 3 4 5 6 7
     let mirror = 1
     foreach dev xm13 xm14 xm15 xm16 xm17 xm18
       let m = @m.xeltp.{$dev}.msky130_fd_pr__pfet_01v8[vds] - @m.xeltp.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
+      let checked = checked + 1
+      let finite = finite + (m gt -1e12)
       if m < mirror
         let mirror = m
       end
@@ -166,6 +184,8 @@ foreach code 0 1 2 3 4 5 6 7
       end
       foreach node xeltp.mirror1 xeltp.mirror2 xcmfb.refgate xcmfb.xgate
         let gate_mv = 1e3*v($node)
+        let checked = checked + 1
+        let finite = finite + (gate_mv gt -1e12)
         if gate_mv < $gate_text
           set gate_text = $&gate_mv
         end
@@ -176,18 +196,24 @@ foreach code 0 1 2 3 4 5 6 7
     let cmfb = 1
     foreach dev xm1 xm2 xm3 xm4
       let m = @m.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let checked = checked + 1
+      let finite = finite + (m gt -1e12)
       if m < cmfb
         let cmfb = m
       end
     end
     foreach dev xm5f_0_ xm6f_0_ xm18 xm19 xm20
       let m = @m.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+      let checked = checked + 1
+      let finite = finite + (m gt -1e12)
       if m < cmfb
         let cmfb = m
       end
     end
     foreach dev xm7_0_ xm11 xm12 xm13_0_ xm17
       let m = @m.xcmfb.{$dev}.msky130_fd_pr__pfet_01v8[vds] - @m.xcmfb.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
+      let checked = checked + 1
+      let finite = finite + (m gt -1e12)
       if m < cmfb
         let cmfb = m
       end
@@ -200,16 +226,22 @@ foreach code 0 1 2 3 4 5 6 7
   alter vhalf dc = 0
 end
 
-echo "gm_p_us = $gmp_text"
-echo "gm_n_us = $gmn_text"
-echo "hd3_dbc = $hd3_text"
-echo "margin_mv = $margin_text"
-echo "mirror_margin_mv = $mirror_text"
-echo "mirror_gate_mv = $gate_text"
-echo "cmfb_margin_mv = $cmfb_text"
-echo "gm_flat_db = $flat_text"
-echo "excess_phase_deg = $phase_text"
-echo "idd_ua = $idd_text"
-echo "icm_na = $icm_text"
+* A NaN fails every comparison and would drop out of a worst case unseen, so the figures are
+* printed only when every value read was a number.
+if finite = checked
+  echo "gm_p_us = $gmp_text"
+  echo "gm_n_us = $gmn_text"
+  echo "hd3_dbc = $hd3_text"
+  echo "margin_mv = $margin_text"
+  echo "mirror_margin_mv = $mirror_text"
+  echo "mirror_gate_mv = $gate_text"
+  echo "cmfb_margin_mv = $cmfb_text"
+  echo "gm_flat_db = $flat_text"
+  echo "excess_phase_deg = $phase_text"
+  echo "idd_ua = $idd_text"
+  echo "icm_na = $icm_text"
+else
+  echo "only $&finite of $&checked values read were numbers"
+end
 .endc
 .end

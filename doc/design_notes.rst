@@ -176,6 +176,16 @@ exists and raises MeasureError.
 otherwise, so the plain decks, whose runs signoff starts in parallel, overloaded the eight cores.
 Every deck now sets ``num_threads=1``.
 
+**Sample runs that filled the memory.** The first code sweep and crossings runs called
+``signoff sim`` on the thd bench, which also ran the ten samples of the mismatch row at each call,
+so about 44 ngspice runs of some 600 MB each ran at once and one wake run was killed. Both scripts
+now pass ``--samples 0 -j 1`` and keep their own count of parallel jobs.
+
+**A NaN would drop out of a worst case.** The ``gm_cell`` bench takes its worst margins and HD3
+by comparisons, which a NaN fails, so one unreadable device would leave the figure at its
+starting value. The bench counts the values it reads and prints its figures only when every one
+is a number, as ``gm_cell_hd3`` does for its eight codes.
+
 **func too slow for CI.** With the sliced cells the 54 us ``func`` run took about 20 minutes per
 corner. In a 6 us run at tt, the 10 MHz clock's edges cost three quarters of the time (173 s
 against 44 s with the clock held low), while KLU saved 6% and a 10 ns step limit nothing. The

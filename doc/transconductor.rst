@@ -232,8 +232,10 @@ bias with the four integrator nodes at vss and at vdd, with ``pre`` high for 22 
 the sequencer holds it, and prints the time until vbn and every node's common mode are within 1%
 of their final values.
 
-The ``gm_cell_hd3`` bench is the same bias, sources and HD3 measurement without the inner
-probes, so it also runs on the extracted gm_cell, whose flat netlist has no ``xeltp`` hierarchy.
+The ``gm_cell_hd3`` bench has the same sources and HD3 measurement without the inner probes, so
+it also runs on the extracted gm_cell, whose flat netlist has no ``xeltp`` hierarchy. Its bias is
+the bias cell's reference stack and line switches built from kit devices in the deck, because a
+block with no layout in the deck would make the row a schematic figure.
 It holds the locked row of the gm_cell configuration (HD3 at most -40 dBc at every corner).
 
 Layout
@@ -290,33 +292,41 @@ LVS drops them as shorted devices.
    * - wiring on the signal nodes
      - mid 455 fF, drain1 327 fF, drain2 334 fF, outp 269 fF, outn 140 fF
 
-HD3 of gm_cell at 300 mVpp, worst over the eight codes (``gm_cell_hd3`` bench, bias cell from its
-schematic). The schematic column is the LVS netlist, without the estimated wire loads.
+HD3 of gm_cell at 300 mVpp, worst over the eight codes. The extracted column is the
+``gm_cell_hd3`` bench in the clean-clone CI run, with the kit-device bias. The other two columns
+are ``signoff sim`` runs made while the cell was drawn, with the bias cell in the deck, on the
+extracted cell and on the LVS netlist (the schematic without the estimated wire loads).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - extracted
-     - schematic
+     - extracted, CI run
+     - extracted, bias cell
+     - schematic, bias cell
    * - tt
+     - -49.51 dBc
      - -49.66 dBc
      - -49.66 dBc
    * - ss_cold
+     - -46.16 dBc
      - -46.42 dBc
      - -46.42 dBc
    * - ff_hot
+     - -52.73 dBc
      - -52.80 dBc
      - -52.77 dBc
    * - ss_hot
+     - -53.49 dBc
      - -53.70 dBc
      - -53.67 dBc
    * - ff_cold
+     - -45.54 dBc
      - -45.60 dBc
      - -45.61 dBc
 
-The wiring moves HD3 by less than 0.05 dB at every corner, and the worst corner (ff_cold) keeps
-5.6 dB of margin to the -40 dBc row. Note that outp carries about twice the wiring of outn,
+The wiring moves HD3 by less than 0.05 dB at every corner, the kit-device bias by at most
+0.26 dB, and the worst corner (ff_cold) keeps 5.5 dB of margin to the -40 dBc row. Note that outp carries about twice the wiring of outn,
 because it reaches the input rows, the PMOS row and the CMFB row. At 250 kHz this is under 1.5%
 of C1, but the integrators see it as a small imbalance between the two sides.
 
