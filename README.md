@@ -111,7 +111,7 @@ Python 3 with numpy and pytest, and `signoff`, the project's sign-off command.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, which is the one list of what is not met
-or not built yet. A whole `make test` took 29 minutes on 8 cores.
+or not built yet. A whole `make test` took 26 to 29 minutes on 8 cores.
 
 ## Layout of the repository
 
