@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all layout picture test sweep crossings clean
+.PHONY: all layout picture test sweep crossings linearity plots clean
 .DELETE_ON_ERROR:
 
 all: $(SPICE) layout
@@ -69,6 +69,15 @@ sweep: all
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
 crossings: all
 	python3 scripts/crossings.py --out build/crossings
+
+# THD against amplitude at tt, model and transistors, outside CI
+linearity: all
+	python3 scripts/linearity.py --out build/linearity
+
+# Datasheet plots from the last make test and make linearity
+plots:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib cairosvg
+	python3 scripts/plot_datasheet.py
 
 clean:
 	rm -rf build

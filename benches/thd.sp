@@ -2,6 +2,7 @@ leeward_core thd: 300 mVpp differential at 50 kHz through 1 kOhm per side
 
 * parameters
 .param code=4
+.param peak=75m
 .param bias_level=1 pre_level=0
 
 * fixture and DUT
@@ -9,8 +10,8 @@ leeward_core thd: 300 mVpp differential at 50 kHz through 1 kOhm per side
 
 * sources
 vcm cm 0 0.9
-vsp sp cm sin(0 75m 50k)
-vsn sn cm sin(0 -75m 50k)
+vsp sp cm sin(0 {peak} 50k)
+vsn sn cm sin(0 {-peak} 50k)
 
 * control
 .control

@@ -1,4 +1,4 @@
-"""Command benches that search the trim code: trim, thd and wake.
+"""Command benches that search the trim code: trim, thd, wake and model.
 
 Run from the project root by the sign-off tool, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR. Each bench prints its figures as `name = value` lines and nothing else with '='.
@@ -145,17 +145,45 @@ def forced_code():
     return int(text)
 
 
-def thd(header, netlist, folder):
-    code = forced_code()
-    if code is None:
-        code = measure.best_code(corner_by_code(header, netlist, folder), TARGET_HZ)
-    run = simulate(compose("thd.sp", code, header, netlist), folder, "thd")
+PEAK_PARAM = re.compile(r"^\.param\s+peak\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def filter_thd(code, header, netlist, folder, peak=None):
+    """THD and common-mode excursion of leeward_core at 50 kHz, 300 mVpp unless `peak` (V per side) is given."""
+    deck = compose("thd.sp", code, header, netlist)
+    if peak is not None:
+        if len(PEAK_PARAM.findall(deck)) != 1:
+            raise BenchError("thd.sp must set peak once, on a line of its own")
+        deck = PEAK_PARAM.sub(".param peak=%g" % peak, deck)
+    run = simulate(deck, folder, "thd")
     data = record(run, "thd.txt", 4, stop=THD_STOP)
 
     # last two periods, after the filter has settled from its start
     start = THD_STOP - 2 / THD_FREQUENCY
     value = measure.thd_dbc(data[:, 0], data[:, 1], start, THD_FREQUENCY, 2)
     shift = measure.largest_excursion(data[:, 2], data[:, 3], start, THD_STOP)
+    return value, shift
+
+
+def forced_peak():
+    """Peak input per side from LEEWARD_PEAK_MV, which the linearity sweep sets; None keeps 75 mV."""
+    text = os.environ.get("LEEWARD_PEAK_MV")
+    if text is None:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError("LEEWARD_PEAK_MV is %r, not a number" % text) from None
+    if not 0 < value <= 400:
+        raise BenchError("LEEWARD_PEAK_MV is %g, outside 0 to 400 mV" % value)
+    return value / 1e3
+
+
+def thd(header, netlist, folder):
+    code = forced_code()
+    if code is None:
+        code = measure.best_code(corner_by_code(header, netlist, folder), TARGET_HZ)
+    value, shift = filter_thd(code, header, netlist, folder, forced_peak())
     report([("thd_dbc", value), ("cm_shift_mv", shift * 1e3), ("code", code)])
 
 

@@ -155,6 +155,28 @@ def test_forced_code_out_of_range_fails(monkeypatch, text):
     with pytest.raises(bench.BenchError):
         bench.forced_code()
 
+
+
+def test_forced_peak_read_from_environment(monkeypatch):
+    monkeypatch.delenv("LEEWARD_PEAK_MV", raising=False)
+    assert bench.forced_peak() is None
+    monkeypatch.setenv("LEEWARD_PEAK_MV", "150")
+    assert bench.forced_peak() == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("text", ["0", "-75", "500", "big", ""])
+def test_forced_peak_out_of_range_fails(monkeypatch, text):
+    monkeypatch.setenv("LEEWARD_PEAK_MV", text)
+    with pytest.raises(bench.BenchError):
+        bench.forced_peak()
+
+
+def test_thd_deck_takes_the_peak_once():
+    deck = bench.compose("thd.sp", 3, "header.spice", "cells.spice")
+    assert len(bench.PEAK_PARAM.findall(deck)) == 1
+    assert "sin(0 {peak} 50k)" in deck and "sin(0 {-peak} 50k)" in deck
+
+
 # start-up from both rails
 
 def write_start(folder, rail, level, tau, final=0.9, vdd=1.8):
