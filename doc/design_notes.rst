@@ -252,6 +252,94 @@ together at the 63 to 64 edge.
 The wider header still leaves idd_off at 0.028 uA at ff_hot in the ``wake`` bench, far below
 the 1 uA limit.
 
+**Short en pulses reaching bias_en.** On the sequencer as first written, the logic bench failed
+its pulse checks on the RTL and on gates. An en pulse of 95 or 99.9 ns that rose 10 ns after a
+rising clock edge set bias_en high for the last 5 to 10 ns of the pulse. The clock AND gate
+makes an early rising edge when en rises while clk is high, and the synchroniser, clocked on the
+rising edge, counted it as the first of its two edges. A pulse of little more than half a period
+therefore reached bias_en. The synchroniser now takes the falling edge of the inside clock. The
+early rise no longer counts, en must stay high across two falling edges (more than a whole
+period) to reach bias_en, and the early fall on a falling en comes together with the reset. The
+core still counts rising edges, so pre is released on the 22nd rising edge after bias_en and
+ready rises on the 85th, 21.5 and 84.5 periods after bias_en. Measured from the en edge, pre
+(22.5 to 23.5 periods) and ready (85.5 to 86.5 periods) keep the ranges they had, and only
+bias_en comes half a period later. The core's reset now rises half a period before its first
+clock edge, so the counter's increment no longer needs its gate on reset_n. The two synchroniser
+flops map to dfrtn_1. The ``wake`` and ``func`` benches, which simulate this gate netlist on
+transistors, have not been run since the change.
+
+Logic bench
+-----------
+
+The ``logic`` bench runs the sequencer's self-checking testbench (``benches/logic/``) in Icarus
+Verilog on the RTL and on gates. It builds the gate netlist itself from ``rtl/wake_seq.sv`` in
+its own run folder with the project's Yosys script, and simulates it with the kit's functional
+cell models, where every flop switches one unit (1 ns) after its clock. Each netlist runs nine
+times, at fc of 220, 250 and 280 kHz with Q of 0.6, 0.707 and 0.8, and every run has a fixed
+seed of its own (11, 21 and so on up to 91). Every run makes 210 checks, so the bench reports
+3780, and it prints no figure at all when a tool is missing, a build fails or a run stops short
+of its summary line.
+
+The testbench runs around the filter model. It takes the exact one-period state update of the
+biquad (``Biquad.transition`` at 100 ns) as plusargs. The model's state sits at zero while pre
+is high, and takes one step per clock period while bias_en is high and pre is low, with 100 mV
+differential at the input. The switched rail is modelled too. The core's two outputs are forced
+unknown from 20 ns after en falls until 30 ns after en rises, and on the RTL the core's state
+becomes unknown, so the outputs must come through the isolation gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Check
+     - Pass condition
+   * - planned edges
+     - bias_en rises once, on the second falling clock edge after en rises, pre falls on the
+       22nd rising edge after that and ready rises on the 85th
+   * - plan
+     - in every wake the outputs, sampled midway between clock edges, match the planned state
+   * - settling
+     - ready rises only after the model's output has stayed within 1% of 100 mV, and the model
+       stays in that band for the last 50 of its steps
+   * - en low
+     - in OFF before and after the first synchroniser edge, in BIAS, SETTLE and READY, and
+       exactly on the BIAS, SETTLE and READY edges (15 cases), every output is at its OFF level
+       in the same time step (within 2 ns on gates) and known, and nothing moves for five
+       periods
+   * - short en pulses
+     - 25 pulses of 10 to 99.9 ns, starting on, between and just before clock edges, move no
+       output
+   * - no clock
+     - en high for 10 us with clk held low, and again held high, moves no output
+   * - power-up with en high
+     - from every flop and latch unknown, and then from eight random states per run, en low
+       sets the OFF levels at once with no unknown output, and a normal wake follows
+   * - clock stop
+     - the inside clock has no edge in READY or while en is low
+
+The reset test is part of every en-low check, which fails on an unknown or floating output
+(``$isunknown``). On the RTL the random states are written into the variables, and on gates each
+flop and latch is loaded through its own pins with a forced clock pulse. Across the 18 runs that
+makes 144 random power-up states, among them READY with the clock stopped and the unused state
+code, which holds ready and pre high together.
+
+``signoff sim signoff/leeward_gm.toml logic --corner tt`` reports ``failures = 0`` and
+``checks = 3780``. The planted fault (``tests/faults/ready_compare_late.patch``, ready one
+rising edge late) gives 414 failures, 23 in each run. Ten further slips of the RTL were tried
+outside CI, each on the RTL and on gates at 250 kHz and Q 0.707. Eight were caught: the BIAS
+compare one count early, the ready isolation driven by en (once in the kit-cell instance and
+once in the RTL's assignment), the pre isolation cell driven by en, the RTL's pre assignment
+without its isolation, the synchroniser back on the rising edge or without its asynchronous
+reset, and the ready clock gate never closing. Removing one synchroniser stage makes the Yosys
+script's own assertion fail, so the bench cannot build and prints no figure. The ready isolation
+gate driven by the first synchroniser stage in place of the second passes, because the core is
+already in reset whenever that stage is high.
+
+The bench does not cover timing. The cell models have no setup, hold or recovery checks and no
+metastability, so the synchroniser's protection and the reset release are argued from the design
+and left to the flow's timing. The rail and its header are modelled only as unknown outputs, and
+their current is the ``wake`` bench's. The gates are Yosys's netlist, not the routed one.
+
 Netlisting
 ----------
 

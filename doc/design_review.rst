@@ -75,7 +75,8 @@ the design, and the run that covers it. Where that run does not exist yet, the f
      - moderate
      - en must be low while vdd ramps (datasheet rule). The logic bench starts from random
        states and shows that the next en low clears them.
-     - logic bench (not built yet)
+     - ``logic`` bench, from every state unknown and from 144 random power-up states on the
+       RTL and on gates
    * - R-1
      - The output common-mode loop of node 2 took its capacitance from the ADC load. With the
        sampling capacitor floating or disconnected, node 2 falls from 2.3 pF to 0.3 pF per side

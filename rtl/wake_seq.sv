@@ -1,11 +1,12 @@
 // Wake-up sequencer of leeward-gm.
 //
 // A rising en starts the clock through an AND gate and releases a two-flop
-// synchroniser, whose output asserts bias_en and lets the counter core out of
-// reset. The core releases the precharge 22 cycles later and asserts ready 85
-// cycles after bias_en, and then a clock gate stops every flop. A low en resets
-// everything at once, and the core sits on a switched rail, so its outputs pass
-// through isolation gates that hold the OFF levels while the synchroniser is low.
+// synchroniser on the falling clock edge, whose output asserts bias_en and lets
+// the counter core out of reset. The core counts rising edges, releases the
+// precharge on the 22nd and asserts ready on the 85th after bias_en, and then a
+// clock gate stops every flop. A low en resets everything at once, and the core
+// sits on a switched rail, so its outputs pass through isolation gates that hold
+// the OFF levels while the synchroniser is low.
 
 module wake_seq (
   input  logic clk,
@@ -60,10 +61,12 @@ module wake_seq_always_on (
   logic running;
 
   // Clock stop in OFF
-  // The AND can only cut a clock pulse short when en moves while clk is high.
-  // A falling en resets the synchroniser at the same moment, and on a rising en
-  // the second flop still holds D = Q = 0, so only the first flop can go
-  // metastable, which is what it is there for.
+  // The AND makes an early rising edge when en rises while clk is high, and an
+  // early falling edge when en falls while clk is high. The synchroniser takes
+  // falling edges, so the early rise never counts as one of its two edges and an
+  // en pulse shorter than a clock period cannot reach bias_en. The early fall
+  // comes with the reset. Only the first flop can go metastable, when en rises
+  // near a falling edge, and it then has a whole period to settle.
   assign clock_enabled = clk & en;
 
   // Clock stop in READY
@@ -88,7 +91,7 @@ module wake_seq_always_on (
 `endif
 
   // Enable synchroniser
-  always_ff @(posedge clock_inside or negedge en)
+  always_ff @(negedge clock_inside or negedge en)
     if (!en) begin
       first_stage <= 1'b0;
       awake       <= 1'b0;
@@ -145,16 +148,14 @@ module wake_seq_core (
   state_t     state;
   logic [6:0] count;
 
-  // Count holds the number of edges since BIAS was entered.
-  // reset_n rises just after a clock edge, inside the flops' removal window,
-  // so the increment is gated by reset_n. Every D input then equals its reset
-  // value while the reset is released, and the first edge cannot count early.
+  // Count holds the number of rising edges since BIAS was entered.
+  // reset_n rises on a falling edge, half a period before the first edge here.
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
       count <= '0;
       state <= BIAS;
     end else begin
-      count <= count + 7'(reset_n);
+      count <= count + 7'd1;
       case (state)
         BIAS:    if (count == 7'(SETTLE_CYCLES - 1)) state <= SETTLE;
         SETTLE:  if (count == 7'(READY_CYCLES - 1)) state <= READY;

@@ -43,15 +43,16 @@ extracted netlist. The transconductor document in `doc/` explains the slices and
 | clk | input | 10 MHz clock, needed only while the macro wakes |
 | en | input | high wakes the macro, low powers it down at once; must be low while vdd ramps up |
 | trim0, trim1, trim2 | input | slice trim code, 0 to 7: 8 + code of the 15 slices of every ELTP are on (trim2 is the most significant bit) |
-| ready | output | high once the output is valid, 85 clock cycles after the sequencer releases the bias |
+| ready | output | high once the output is valid, on the 85th rising clock edge after the sequencer releases the bias |
 | vdd, vss | supply | 1.71 to 1.89 V |
 
 ## Wake-up
 
 With `en` low the bias is off, every path from vdd is cut, and the sequencer's counter sits on
 a switched rail behind a pfet header. When `en` rises, a two-flop synchroniser asserts bias_en
-on the second clock edge. The precharge network holds all four integrator nodes at the input
-common mode for 22 cycles and is then released, and `ready` follows 85 cycles after bias_en.
+on the second falling clock edge. The precharge network holds all four integrator nodes at the
+input common mode until the 22nd rising edge after that and is then released, and `ready`
+follows on the 85th.
 The clock inside the sequencer then stops, so no logic switches while the ADC converts.
 
 ## Results
