@@ -499,6 +499,77 @@ The only figure near a target is fc at ss with low passives and -40 C, where cod
 The powered-down current stays under 0.13 uA at every crossing. The first cut, run the same way,
 collapsed at tt and 125 C (-6.8 dBc) and gave -36.2 dBc at ss and ff at -40 C with low passives.
 
+Model of errors and noise
+-------------------------
+
+The ``model`` bench fits the model in the same run as the transistors it is compared with. At the
+corner it first finds the best trim code with the trim bench's search. It then sweeps gm_cell
+(the extracted layout) and the plain eltp (schematic) on their own at that code, each with the
+bias cell and its outputs held at 0.9 V, over +-0.6 V differential in 5 mV steps, and runs
+``.noise`` on the same fixture from 1 kHz to 1 MHz. The node capacitances come from the MIM sizes
+in ``netlist/`` and the load in the core fixture, each simulated as the kit's cap_mim_m3_1 at the
+corner. Last it runs the thd deck on leeward_core, exactly as the ``thd`` bench does.
+
+Each transconductor is a polynomial of degree 11 in its differential input. Over +-0.6 V it
+leaves a largest residual of about 1e-10 A against 10 uA, and the fitted HD3 at 300 mVpp agrees
+with a direct interpolation of the sweep to 0.01 dB at any degree from 7 up. Degree 5 over the
+same range is 0.4 dB off. The noise is fitted as a white floor with a 1/f corner, after the
+thermal noise of the fixture's two 1 kOhm source resistors is taken off. The filter's node
+equations are integrated by fourth-order Runge-Kutta on the record's own grid (65536 points over
+64 periods of 50 kHz, after 4 periods from rest), so the step is 19.5 ns against a time constant
+of 0.64 us. A linear filter gives below -150 dBc on that record.
+
+What the model leaves out: the transconductors' output conductance and output capacitance, the
+common-mode loops, and any correlation between the four transconductors' noise (the bias cell
+feeds all four, and each block's sweep counts its noise once). The model's fc therefore comes
+out 1 to 2% above the transistors' at the same code.
+
+At tt (``signoff sim signoff/leeward_gm.toml model --corner tt``, extracted gm_cell) the model
+gives -50.06 dBc at 300 mVpp against -49.42 dBc from the extracted filter, a difference of
+0.64 dB against the 3 dB limit. The fit gave gm 20.16 uS per side and HD3 -49.66 dBc for
+gm_cell, and 20.15 uS and -49.67 dBc for eltp. ``make linearity`` then ran the thd bench on
+the extracted filter at seven amplitudes, at code 3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - amplitude (mVpp)
+     - 100
+     - 200
+     - 300
+     - 400
+     - 500
+     - 600
+     - 800
+   * - model (dBc)
+     - -69.47
+     - -57.31
+     - -50.06
+     - -44.76
+     - -40.48
+     - -36.81
+     - -30.50
+   * - extracted filter (dBc)
+     - -67.95
+     - -56.53
+     - -49.42
+     - -44.17
+     - -39.92
+     - -36.26
+     - -29.94
+
+The model stays 0.5 to 0.8 dB below the transistors from 200 to 800 mVpp and 1.5 dB below at
+100 mVpp, where the transistors' own floor starts to show. The whole bench takes about 1 minute
+50 seconds at tt on one core.
+
+**Systematic offset.** The offset row is the sigma of 50 mismatch samples about their mean, so
+a systematic offset from a sizing slip shifts the mean and passes it. The model prints the
+filter's systematic output offset from the fitted transfers (``offset_model_mv``), and a row of
+our own holds it to 0.5 mV at every corner. On the design it is 0.5 uV at tt. The planted fault
+``tests/faults/short_m2_fingers.patch`` draws the plain ELTP's eight fixed M2 fingers 11 um long
+instead of 12 um. It gave 7.43 mV at tt (``signoff sim`` on a patched copy), while the model's
+THD moved by less than 0.1 dB and the extracted filter's by 0.06 dB.
+
 Rows not met
 ------------
 

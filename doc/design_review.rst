@@ -227,3 +227,77 @@ the rest by hand. Its findings are T-1 to T-6.
        floating.
      - ``stab`` at every corner, codes 0, 7 and best, three load cases (at least 78.1 deg in
        the CI run)
+
+Review of the revised sequencer
+-------------------------------
+
+The logic bench found that a short en pulse could reach bias_en, and the synchroniser was moved
+to the falling clock edge. That change was reviewed before the flow and the transistor benches
+were run on it, by one reviewer who had only the specification and the revised sequencer plan
+with its RTL. The reviewer simulated the RTL and a Yosys gate netlist in Icarus, timed that
+netlist in OpenSTA at four Liberty corners, ran OpenROAD's port buffering on the always-on block,
+and summed Liberty leakage. Nothing was simulated on transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 38 10 26 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S-1
+     - The stock flow buffers every port unless told not to. On the always-on block it put a
+       delay cell on core_settle and core_ready, so in OFF the undriven core outputs reach an
+       inverter input again instead of the hand-picked NAND2 and AND2.
+     - serious
+     - FLOW_S1
+     - FLOW_S1_COVER
+   * - S-2
+     - The always-on part's cells leak 0.12 to 0.23 uA at 125 C by Liberty scaling, over its
+       0.2 uA budget, and port buffers would add more.
+     - moderate
+     - The budget line was an estimate. The powered-down row is judged on transistors with the
+       routed cells, and the total is what counts.
+     - ``wake`` bench, idd_off at ff_hot with the routed netlists
+   * - S-3
+     - en is asynchronous, and an input delay on it makes OpenSTA infer a clock-gating check on
+       the AND of clk and en that fails hold by 30 ns at every corner.
+     - moderate
+     - FLOW_S3
+     - ``flow`` bench, slack at the slow and fast corners
+   * - S-4
+     - With en high at power-up the core can start in the unused state code 2'b10, which read
+       as ready with pre high. ready stopped the clock, so the state held until en fell.
+     - moderate
+     - The unused code now returns to BIAS on the next edge and ready decodes the whole state,
+       so 2'b10 reads as not ready and the clock keeps running. en must still be low while vdd
+       ramps, because a random count can delay the wake by up to 12.7 us.
+     - ``logic`` bench, random power-up states
+   * - S-5
+     - The plan's wake-up timing was half a period early in places: en to bias_en is 100 to
+       200 ns, pre falls at 2.25 to 2.35 us and ready rises at 8.55 to 8.65 us.
+     - minor
+     - The datasheet gives the corrected figures. The margin to 10 us is unchanged.
+     - ``logic`` bench planned edges, ``wake`` bench
+   * - S-6
+     - In READY the clock AND gate and the clock gate's input stage still toggle at 10 MHz. Only
+       the inside clock stops, so "no logic switches" overstated it.
+     - minor
+     - Reworded: no flop switches while the ADC converts.
+     - reading the datasheet
+   * - S-7
+     - A reset test that starts en at 0 without an edge leaves the flops unknown, because the
+       design clears only on a falling en.
+     - minor
+     - None needed in the bench. It starts every run with en high and every flop unknown, then
+       drops en, so the first reset comes from a real falling edge. Its packed ``$isunknown``
+       check passes on the design and fails under the planted fault.
+     - ``logic`` bench reset test
+
+The reviewer checked and found right the state timing, the clock gate (no runt pulse, setup
+slack 47 ns), short en pulses up to 100 ns at 15 phases, en dropped in 29 places, en edges near
+clock edges, the synchroniser's metastability window (about one period to resolve), the core's
+reset recovery and removal (about 49 to 50 ns of slack), the isolation while vdd_sw decays, and
+the wake-up budget (7.11 us at the latest precharge release at 220 kHz).

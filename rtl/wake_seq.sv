@@ -138,7 +138,7 @@ module wake_seq_core (
   localparam int SETTLE_CYCLES = 22;
   localparam int READY_CYCLES  = 85;
 
-  // Encoding drives the outputs directly
+  // State encoding, bit 0 is settle
   typedef enum logic [1:0] {
     BIAS   = 2'b00,
     SETTLE = 2'b01,
@@ -159,11 +159,14 @@ module wake_seq_core (
       case (state)
         BIAS:    if (count == 7'(SETTLE_CYCLES - 1)) state <= SETTLE;
         SETTLE:  if (count == 7'(READY_CYCLES - 1)) state <= READY;
-        default: ;
+        READY:   ;
+        default: state <= BIAS;
       endcase
     end
 
+  // The unused code 2'b10 must not read as ready, which would stop the clock
+  // with pre still high, so ready decodes the whole state.
   assign settle = state[0];
-  assign ready  = state[1];
+  assign ready  = state == READY;
 
 endmodule

@@ -53,7 +53,7 @@ a switched rail behind a pfet header. When `en` rises, a two-flop synchroniser a
 on the second falling clock edge. The precharge network holds all four integrator nodes at the
 input common mode until the 22nd rising edge after that and is then released, and `ready`
 follows on the 85th.
-The clock inside the sequencer then stops, so no logic switches while the ADC converts.
+The clock inside the sequencer then stops, so no flop switches while the ADC converts.
 
 ## Results
 
