@@ -49,13 +49,26 @@ picture: build/layout/gm_cell.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< doc/gm_cell_layout.png --width 1400
 
 # Sequencer
+# The flow routes the always-on part and the switched core as two blocks, and the wake
+# netlist joins their final netlists under the top from the RTL.
+ROUTED := build/flow/wake_seq_always_on.v build/flow/wake_seq_core.v
+
+$(ROUTED) &: rtl/wake_seq.sv $(wildcard flow/*) leeward/flow.py
+	@mkdir -p build/flow
+	python3 -m leeward.flow --out build/flow
+
+build/flow/wake_seq.v: rtl/wake_seq.sv scripts/wake_seq_top.tcl
+	@mkdir -p build/flow
+	TMPDIR=/tmp yosys -q -l build/flow/top.log -c scripts/wake_seq_top.tcl
+
+build/spice/wake_seq.spice: build/flow/wake_seq.v $(ROUTED) scripts/gates_to_spice.py
+	@mkdir -p build/spice
+	python3 scripts/gates_to_spice.py $< $(ROUTED) $@ --cells build/flow/cells.txt
+
+# Whole sequencer synthesised in one piece, for gate-level simulation
 build/wake_seq/wake_seq.v: rtl/wake_seq.sv scripts/synth_wake_seq.tcl
 	@mkdir -p build/wake_seq
 	TMPDIR=/tmp yosys -q -l build/wake_seq/yosys.log -c scripts/synth_wake_seq.tcl
-
-build/spice/wake_seq.spice: build/wake_seq/wake_seq.v scripts/gates_to_spice.py
-	@mkdir -p build/spice
-	python3 scripts/gates_to_spice.py $< $@ --cells build/wake_seq/cells.txt
 
 test: all
 	python3 -m pytest -q tests

@@ -252,6 +252,151 @@ together at the 63 to 64 edge.
 The wider header still leaves idd_off at 0.028 uA at ff_hot in the ``wake`` bench, far below
 the 1 uA limit.
 
+Sequencer flow
+--------------
+
+The sequencer goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in
+``$FLOW_HOME``, platform sky130hd) as two blocks with separate supplies, and the wake netlist is
+built from what was routed. ``python3 -m leeward.flow`` runs both blocks at once, on two cores
+each, from the configurations in ``flow/``. Both are synthesised from ``rtl/wake_seq.sv`` by the
+flow's slang front end with ``SYNTHESIS`` defined, so the always-on block keeps the kit cells that
+the RTL names for its clock gate and isolation gates. No lpflow cell is mapped or inserted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - supply
+     - cells placed (without tap and fill)
+     - die
+   * - wake_seq_always_on
+     - vdd
+     - 15
+     - 22.2 x 22.2 um
+   * - wake_seq_core
+     - vdd_sw
+     - 27
+     - 38.4 x 38.4 um
+
+Each block's grid names its own rail and vss, with met1 rails and met4 stripes that carry the
+pins. The detailed router's seed is fixed, and two runs gave the same netlists and figures.
+
+**Constraints.** Both blocks run on one 100 ns clock. In the always-on block it enters at
+``clk``, and ``clock_inside`` carries a generated clock on its output port, so the interface is
+timed from the inside clock's edge at the block boundary. The core's clock is created on its
+``clock`` port. The two SDC files read one budget, ``flow/budget.sdc``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal
+     - direction
+     - window after the inside clock's edge
+   * - awake (core reset_n)
+     - always-on to core
+     - 0.5 to 5 ns
+   * - core_settle, core_ready (core settle, ready)
+     - core to always-on
+     - 0 to 5 ns
+
+The lower end of the reset window covers the removal check of the core's flops, and the flow
+placed delay cells on both sides of it. ``en`` is asynchronous, so its paths keep only a 10 ns
+bound with no hold check. bias_en, pre and ready must settle within 20 ns of ``clk``. Inputs are
+driven by buf_2, and outputs see 10 fF between the blocks and 50 fF towards the filter.
+
+**Corners and derate.** The slow corner is the ss_n40C_1v60 Liberty with the kit's max
+extraction rules, and the fast corner is ff_n40C_1v95 with the min rules. Both lie outside the
+supply range (1.60 V and 1.95 V against 1.71 to 1.89 V), so they bound it. Both SDC files set a
+5% derate (``set_timing_derate -early 0.95`` and ``-late 1.05``, on cells and nets), and the
+flow repairs hold with a 0.1 ns margin. After the flow, ``flow/timing.tcl`` extracts each block
+and times it once for each corner, in a session of its own. The bench prints the worst setup or
+hold slack of both blocks at each corner (recovery and removal count as setup and hold), and as
+violations the router's count after its last iteration, checked against its DRC report, plus the
+antenna nets of the last check. KLayout's DRC of the flow's GDS is not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - setup slow
+     - hold slow
+     - setup fast
+     - hold fast
+     - violations
+   * - wake_seq_always_on
+     - 1.267 ns
+     - 0.668 ns
+     - 3.792 ns
+     - 0.197 ns
+     - 0
+   * - wake_seq_core
+     - 3.482 ns
+     - 0.290 ns
+     - 4.515 ns
+     - 0.308 ns
+     - 0
+
+The ``flow`` bench prints slack_slow_ns = 0.2898, slack_fast_ns = 0.1971 and violations = 0.
+The whole flow, both blocks and the four timing runs, took 61 to 66 s and 137 to 147 s of CPU
+time in three runs on this machine, which other jobs shared.
+
+**Wake netlist.** ``make`` writes the top from the RTL with both blocks as black boxes
+(``scripts/wake_seq_top.tcl``) and joins it with the two routed netlists, which the flow writes
+with every placed cell, in ``scripts/gates_to_spice.py``. Tap and fill cells hold no device and
+are left out. A decap cell would be kept, because it leaks, but the flow placed none. The header
+pfet and the 0.8 pF MIM on vdd_sw stay in ``leeward_gm.spice``. The ``wake`` bench on this
+netlist gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settle_us
+     - ready_us
+     - idd_off_ua
+     - idd_active_ua
+   * - tt
+     - 6.677
+     - 8.621
+     - 0.00129
+     - 196.6
+   * - ff_hot
+     - 6.766
+     - 8.621
+     - 0.137
+     - 200.1
+
+The one-piece Yosys netlist gave 6.677 us, 8.621 us and 0.00122 uA at tt, and 0.122 uA of
+idd_off at ff_hot in the last CI run.
+
+**Isolation gates without supply pins.** The first always-on run marked the isolation gates and
+the clock gate dont_touch, to keep buffers off the core's floating outputs, and global_connect
+then skipped their power pins (ODB-0383). Only the two nets from the core are dont_touch now.
+In the routed netlist core_settle and core_ready reach only their isolation gates.
+
+**Clock latency mixed across corners.** With both corners in one session, the flow times the
+awake output against clock_inside's slow latency with fast data. It saw -0.62 ns of hold slack
+there and added two delay cells. Timed at the fast corner alone, the path has 0.58 ns with those
+cells, which add 0.72 ns, so without them it would miss by about 0.14 ns and one cell would do.
+The figures therefore come from the separate timing runs. The extra delay costs setup slack in
+the 5 ns window (1.27 ns is left at the slow corner), and we leave it.
+
+**Open output in the routed netlist.** The clock tree builder placed a dummy load in the core
+(clkbuf_1 whose output drives nothing), and the converter, which allowed an open output only on
+the tie cell, refused it. It now accepts any open output, known by the kit's output pin names,
+and still fails on an open input.
+
+**Wake bench slowed by the flow's buffers.** With the flow's defaults the routed sequencer had
+53 cells and 724 transistors, against 36 cells and 501 transistors from the one-piece synthesis.
+A 19 us transient of the sequencer alone took 248 s against 89 s, the ``wake`` bench at tt took
+11.4 minutes of transient against 4.9, and idd_off at ff_hot rose from 0.122 to 0.156 uA. Most of
+the difference was port buffers (clkdlybuf4s15_1) and two-level clock trees of clkbuf_4 and
+clkbuf_8. The blocks abut inside the macro, so the ports now get no buffers, and the trees use
+clkbuf_2 (``DONT_BUFFER_PORTS`` and ``CTS_BUF_LIST``). That gives 42 cells, timing still met at
+both corners, 151 s for the sequencer alone and 7.9 minutes for the ``wake`` transient at tt
+(8.8 at ff_hot), with 0.137 uA of idd_off at ff_hot. The transient is still over the 5 minute
+budget of one ngspice run, and ``func`` carries the same netlist.
+
 Netlisting
 ----------
 

@@ -90,7 +90,7 @@ the design, and the run that covers it. Where that run does not exist yet, the f
      - serious
      - The always-on part and the switched core are routed as two blocks with separate supplies
        by the same script, and the wake netlist is built from both.
-     - ``flow`` bench (not built yet)
+     - ``flow`` bench, and the ``wake`` bench on the routed netlists
    * - R-3
      - The 10 uA reference had no defined state in power-down. A bench current source could push
        the pin above vdd, or the reference could flow to vss unseen, and idd_off passes either

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Convert the sequencer's Yosys gate netlist into a flat SPICE subcircuit of kit cells."""
+"""Convert the sequencer's gate netlists into one flat SPICE subcircuit of kit cells."""
 
 import argparse
 import os
@@ -14,7 +14,8 @@ GROUND = "vss"
 KIT_PREFIX = "sky130_fd_sc_hd__"
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 POWER_PINS = {"VPWR", "VPB", "VGND", "VNB"}
-TIE_OUTPUTS = {"sky130_fd_sc_hd__conb_1": {"HI", "LO"}}
+# Every output pin name of sky130_fd_sc_hd. An output may be left open, an input never.
+OUTPUT_PINS = {"X", "Y", "Z", "Q", "Q_N", "GCLK", "HI", "LO", "SUM", "COUT", "COUT_N"}
 KEYWORDS = {"module", "endmodule", "reg", "logic", "tri", "supply0", "supply1", "parameter",
             "localparam", "defparam", "always", "initial", "generate", "function", "task", "specify"}
 
@@ -34,6 +35,7 @@ class ConversionError(Exception):
 # Kit pin order
 
 def read_kit(path):
+    """Pin order of every kit cell, and whether its subcircuit holds any device."""
     if not path.is_file():
         raise ConversionError(f"kit SPICE {path} not found")
     lines = []
@@ -42,14 +44,22 @@ def read_kit(path):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    pins = {}
+    pins, devices, cell = {}, {}, None
     for line in lines:
         fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].startswith(KIT_PREFIX):
-            pins[fields[1]] = fields[2:]
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].startswith(KIT_PREFIX):
+            cell = fields[1]
+            pins[cell], devices[cell] = fields[2:], False
+        elif keyword == ".ends":
+            cell = None
+        elif cell and not keyword.startswith("."):
+            devices[cell] = True
     if not pins:
         raise ConversionError(f"no {KIT_PREFIX}* subcircuits in {path}")
-    return pins
+    return pins, devices
 
 
 # Verilog reader
@@ -231,7 +241,8 @@ def net_bits(module, net, line):
 
 
 def flatten(modules, kit, nodes):
-    cells, used_modules = [], {TOP}
+    pins_of, has_devices = kit
+    cells, empty, used_modules = [], [], {TOP}
 
     def node_of(module, path, rail, bit, line):
         net, index = bit
@@ -290,17 +301,22 @@ def flatten(modules, kit, nodes):
                 walk(kind, child_path, RAILS.get(kind, rail), parents | {kind})
                 continue
 
-            if kind not in kit:
+            if kind not in pins_of:
                 raise ConversionError(f"{where}: unknown cell (not a subcircuit of the kit SPICE)")
             if "lpflow" in kind:
                 raise ConversionError(f"{where}: lpflow cells are not allowed")
             if rail is None:
                 raise ConversionError(f"{where}: cell in module {name}, which has no rail")
             for pin in instance["pins"]:
-                if pin not in kit[kind] or pin in POWER_PINS:
+                if pin not in pins_of[kind] or pin in POWER_PINS:
                     raise ConversionError(f"{where}: unknown pin {pin}")
+            # Tap and fill cells hold no device
+            if not has_devices[kind]:
+                empty.append(kind)
+                continue
+
             connections = []
-            for pin in kit[kind]:
+            for pin in pins_of[kind]:
                 if pin in ("VPWR", "VPB"):
                     connections.append(rail)
                 elif pin in ("VGND", "VNB"):
@@ -310,18 +326,18 @@ def flatten(modules, kit, nodes):
                     if len(bits) != 1:
                         raise ConversionError(f"{where}: pin {pin} connected to {len(bits)} bits")
                     connections.append(node_of(module, path, rail, bits[0], line))
-                elif pin in TIE_OUTPUTS.get(kind, ()):
+                elif pin in OUTPUT_PINS:
                     connections.append(("unused", path + (instance["name"],), pin))
                 else:
                     raise ConversionError(f"{where}: pin {pin} is unconnected")
-            cells.append({"kind": kind, "pins": kit[kind], "path": path + (instance["name"],),
+            cells.append({"kind": kind, "pins": pins_of[kind], "path": path + (instance["name"],),
                           "rail": rail, "connections": connections})
 
     walk(TOP, (), None, {TOP})
     unused = sorted(set(modules) - used_modules)
     if unused:
         raise ConversionError(f"module {unused[0]} is not used under {TOP}")
-    return cells
+    return cells, empty
 
 
 # Naming and checks
@@ -382,25 +398,35 @@ def check_nets(cells, nodes, names):
             raise ConversionError(f"net {names[root]} reaches only {pins[0]}")
 
 
-def convert(verilog_path, kit_path):
-    if not verilog_path.is_file():
-        raise ConversionError(f"gate netlist {verilog_path} not found")
+def convert(verilog_paths, kit_path):
     kit = read_kit(kit_path)
-    modules = parse_verilog(verilog_path.read_text())
+    modules = {}
+    for path in verilog_paths:
+        if not path.is_file():
+            raise ConversionError(f"gate netlist {path} not found")
+        try:
+            parsed = parse_verilog(path.read_text())
+        except ConversionError as error:
+            raise ConversionError(f"{path}: {error}") from None
+        for name, module in parsed.items():
+            if name in modules:
+                raise ConversionError(f"module {name} defined twice, again in {path}")
+            modules[name] = module
     if TOP not in modules:
-        raise ConversionError(f"no module {TOP} in {verilog_path}")
+        raise ConversionError(f"no module {TOP} in {' '.join(map(str, verilog_paths))}")
     if modules[TOP]["ports"] != PORTS:
         raise ConversionError(f"{TOP} has ports {' '.join(modules[TOP]['ports'])}, wanted {' '.join(PORTS)}")
 
     nodes = Nodes()
-    cells = flatten(modules, kit, nodes)
+    cells, empty = flatten(modules, kit, nodes)
     names = name_nodes(cells, nodes)
     check_nets(cells, nodes, names)
 
-    lines = [f"* Generated by scripts/gates_to_spice.py from {verilog_path}, do not edit",
-             "* The kit cells' own subcircuits come from sky130_fd_sc_hd.spice, included by the deck",
-             "",
-             f".subckt {TOP} {' '.join(PORTS)} {' '.join(RAILS.values())} {GROUND}"]
+    lines = [f"* Generated by scripts/gates_to_spice.py from {', '.join(map(str, verilog_paths))}, do not edit",
+             "* The kit cells' own subcircuits come from sky130_fd_sc_hd.spice, included by the deck"]
+    if empty:
+        lines.append(f"* {len(empty)} tap and fill cells without devices are left out")
+    lines += ["", f".subckt {TOP} {' '.join(PORTS)} {' '.join(RAILS.values())} {GROUND}"]
     instance_names = set()
     rail = None
     for cell in cells:
@@ -420,7 +446,8 @@ def convert(verilog_path, kit_path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("verilog", type=Path, help="Yosys gate netlist (write_verilog -noattr -noexpr)")
+    parser.add_argument("verilog", type=Path, nargs="+",
+                        help="gate netlists that together hold the top and every module under it")
     parser.add_argument("spice", type=Path, help="SPICE file to write")
     parser.add_argument("--cells", type=Path, help="file for the list of kit cells used, one a line")
     parser.add_argument("--kit", type=Path, help="kit SPICE with the cells' .subckt lines "

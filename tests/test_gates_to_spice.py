@@ -9,10 +9,11 @@ ROOT = Path(__file__).parent.parent
 SCRIPT = ROOT / "scripts" / "gates_to_spice.py"
 CASES = Path(__file__).parent / "cases"
 SMALL = (CASES / "gates_small.v").read_text()
+ROUTED_CORE = CASES / "gates_routed_core.v"
 
 
-def convert(verilog, out, *options):
-    return subprocess.run([sys.executable, str(SCRIPT), str(verilog), str(out), *options],
+def convert(*paths_and_options):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, paths_and_options)],
                           capture_output=True, text=True, cwd=ROOT)
 
 
@@ -42,6 +43,53 @@ def test_small_netlist_gives_kit_pin_order_and_rails(tmp_path):
         "sky130_fd_sc_hd__and2_0", "sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__conb_1",
         "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1",
     ]
+
+
+def top_without_core(tmp_path):
+    path = tmp_path / "top.v"
+    path.write_text(SMALL[:SMALL.index("module wake_seq_core")])
+    return path
+
+
+def test_routed_block_keeps_cells_with_devices(tmp_path):
+    out = tmp_path / "wake_seq.spice"
+    run = convert(top_without_core(tmp_path), ROUTED_CORE, out)
+    assert run.returncode == 0, run.stderr
+
+    lines = out.read_text().splitlines()
+    assert "* 3 tap and fill cells without devices are left out" in lines
+    core = lines[lines.index("* wake_seq_core on vdd_sw") + 1:]
+    assert core == [
+        "xcore_DECAP_1_2 vss vss vdd_sw vdd_sw sky130_fd_sc_hd__decap_3",
+        "xcore_clkload0 gated vss vss vdd_sw vdd_sw unused_core_clkload0_X sky130_fd_sc_hd__clkbuf_1",
+        "xcore_flop__DFF_PN0_ gated core_next_0_ en vss vss vdd_sw vdd_sw core_net1 sky130_fd_sc_hd__dfrtp_1",
+        "xcore_toggle core_net1 core_net1 vss vss vdd_sw vdd_sw core_next_0_ sky130_fd_sc_hd__nand2_1",
+        "xcore_output1 core_net1 vss vss vdd_sw vdd_sw state sky130_fd_sc_hd__buf_2",
+        ".ends wake_seq",
+    ]
+
+
+def test_routed_block_with_an_open_input_fails(tmp_path):
+    block, out = tmp_path / "core.v", tmp_path / "wake_seq.spice"
+    block.write_text(ROUTED_CORE.read_text().replace("    .RESET_B(reset_n),\n", ""))
+    run = convert(top_without_core(tmp_path), block, out)
+    assert run.returncode != 0 and "pin RESET_B is unconnected" in run.stderr
+    assert not out.exists()
+
+
+def test_block_in_two_netlists_fails(tmp_path):
+    out = tmp_path / "wake_seq.spice"
+    run = convert(CASES / "gates_small.v", ROUTED_CORE, out)
+    assert run.returncode != 0 and "module wake_seq_core defined twice" in run.stderr
+    assert not out.exists()
+
+
+def test_error_names_its_netlist(tmp_path):
+    block, out = tmp_path / "core.v", tmp_path / "wake_seq.spice"
+    block.write_text(ROUTED_CORE.read_text().replace("(.A(clock));", "(.A(clock);"))
+    run = convert(top_without_core(tmp_path), block, out)
+    assert run.returncode != 0 and f"{block}: line 16:" in run.stderr
+    assert not out.exists()
 
 
 # failures

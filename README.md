@@ -100,10 +100,11 @@ held there, and the design notes keep both tables.
 
 ## Building and testing
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, xschem, Magic, Yosys with `read_slang`, ngspice,
-Python 3 with numpy and pytest, and `signoff`, the project's sign-off command.
+The project needs the SKY130 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`,
+xschem, Magic, Yosys with `read_slang`, ngspice, Python 3 with numpy and pytest, and `signoff`,
+the project's sign-off command.
 
-    make            # netlists the xschem cells, draws gm_cell, synthesises the sequencer and converts it to SPICE
+    make            # netlists the xschem cells, draws gm_cell, routes the sequencer's two blocks in the stock OpenROAD flow and converts them to SPICE
     make test       # pytest, then signoff run on every configuration in signoff/, then signoff/pending
     make sweep      # thd bench at every trim code and corner, outside CI
     make crossings  # each block's shortest bench at the crossings of the specification's ranges, outside CI
@@ -122,6 +123,7 @@ or not built yet. A whole `make test` took 26 to 29 minutes on 8 cores.
 | `crossings/` | the configuration that adds the crossings of the specification's ranges to the locked corners |
 | `netlist/` | hand-written SPICE above the leaves: integrator, leeward_core, leeward_gm |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
+| `flow/` | the OpenROAD flow's configuration, constraints and timing script for the sequencer's two blocks |
 | `benches/` | ngspice decks and fixtures, one bench per figure prefix |
 | `leeward/` | bench commands and measurement code in Python |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
