@@ -3,8 +3,7 @@
 set period 100.0
 
 # Interface, in ns after the inside clock's edge at the block boundary
-# The always-on block releases reset_n in this window, and the core's removal
-# check counts from its lower end.
+# The always-on block releases reset_n in this window after a falling edge.
 set reset_release_min 0.5
 set reset_release_max 5.0
 # settle and ready return from the core in this window

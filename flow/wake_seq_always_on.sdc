@@ -20,8 +20,10 @@ set_max_delay $async_bound -ignore_clock_latency -from [get_ports en]
 set_false_path -hold -from [get_ports en]
 
 # Reset of the core
-set_output_delay -clock clock_inside -max [expr {$period - $reset_release_max}] [get_ports awake]
-set_output_delay -clock clock_inside -min [expr {-$reset_release_min}] [get_ports awake]
+# awake leaves the synchroniser on the falling edge, half a period before the
+# core's first rising edge.
+set_output_delay -clock clock_inside -clock_fall -max [expr {$period - $reset_release_max}] [get_ports awake]
+set_output_delay -clock clock_inside -clock_fall -min [expr {-$reset_release_min}] [get_ports awake]
 
 # Status from the core
 set_input_delay -clock clock_inside -max $status_max [get_ports {core_settle core_ready}]

@@ -387,15 +387,16 @@ def check_nets(cells, nodes, names):
         for pin, node in zip(cell["pins"], cell["connections"]):
             if pin not in POWER_PINS:
                 reach.setdefault(nodes.find(node), []).append(
-                    f"{cell['kind']} {'.'.join(cell['path'])} pin {pin}")
+                    (f"{cell['kind']} {'.'.join(cell['path'])} pin {pin}", pin))
     reached = {names[root] for root in reach}
     fixed = {GROUND, *RAILS.values(), *PORTS}
     for port in PORTS:
         if port not in reached:
             raise ConversionError(f"port {port} reaches no cell")
+    # A net on one output alone is an open output, which synthesis leaves on an unused adder bit
     for root, pins in reach.items():
-        if len(pins) == 1 and names[root] not in fixed and root[0] != "unused":
-            raise ConversionError(f"net {names[root]} reaches only {pins[0]}")
+        if len(pins) == 1 and names[root] not in fixed and root[0] != "unused" and pins[0][1] not in OUTPUT_PINS:
+            raise ConversionError(f"net {names[root]} reaches only {pins[0][0]}")
 
 
 def convert(verilog_paths, kit_path):

@@ -77,6 +77,24 @@ def test_routed_block_with_an_open_input_fails(tmp_path):
     assert not out.exists()
 
 
+def test_routed_block_with_a_named_open_output_passes(tmp_path):
+    block, out = tmp_path / "core.v", tmp_path / "wake_seq.spice"
+    text = ROUTED_CORE.read_text().replace(" wire net1;\n", " wire net1;\n wire spare;\n")
+    block.write_text(text.replace("clkload0 (.A(clock));", "clkload0 (.A(clock),\n    .X(spare));"))
+    run = convert(top_without_core(tmp_path), block, out)
+    assert run.returncode == 0, run.stderr
+    assert "xcore_clkload0 gated vss vss vdd_sw vdd_sw core_spare sky130_fd_sc_hd__clkbuf_1" in out.read_text()
+
+
+def test_routed_block_with_a_lone_input_net_fails(tmp_path):
+    block, out = tmp_path / "core.v", tmp_path / "wake_seq.spice"
+    text = ROUTED_CORE.read_text().replace(" wire net1;\n", " wire net1;\n wire spare;\n")
+    block.write_text(text.replace("clkload0 (.A(clock));", "clkload0 (.A(spare));"))
+    run = convert(top_without_core(tmp_path), block, out)
+    assert run.returncode != 0 and "reaches only sky130_fd_sc_hd__clkbuf_1 core.clkload0 pin A" in run.stderr
+    assert not out.exists()
+
+
 def test_block_in_two_netlists_fails(tmp_path):
     out = tmp_path / "wake_seq.spice"
     run = convert(CASES / "gates_small.v", ROUTED_CORE, out)
