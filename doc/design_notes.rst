@@ -485,6 +485,16 @@ both corners, 151 s for the sequencer alone and 7.9 minutes for the ``wake`` tra
 (8.8 at ff_hot), with 0.137 uA of idd_off at ff_hot. The transient is still over the 5 minute
 budget of one ngspice run, and ``func`` carries the same netlist.
 
+**Hold cells that leaked at ss_hot.** The first CI run on the routed netlists gave idd_off of
+1.95 uA at ss_hot, against 0.086 uA there with the one-piece netlist (the row itself is judged at
+ff_hot, where it was 0.137 uA). An operating point of the wake deck at ss_hot, with every
+sequencer device's current printed, put 0.93 uA in each of the two dlygate4sd3_1 hold cells on
+awake, through the off 0.42/0.5 um pfet_01v8_hvt of their middle stage. The same device alone
+leaks 0.97 uA at vgs = 0 in the kit's ss model at 125 C, against 8 pA at ff and 2 pA for a 1 um
+wide one, so this is the model bin and not a real path. The flow no longer uses dlygate4sd3_1
+(``DONT_USE_CELLS``), hold repair placed three clkdlybuf4s50_1 in its place, timing still meets
+at both corners, and the operating point at ss_hot is back to 0.086 uA (0.138 uA at ff_hot).
+
 Netlisting
 ----------
 

@@ -252,8 +252,10 @@ and summed Liberty leakage. Nothing was simulated on transistors.
        delay cell on core_settle and core_ready, so in OFF the undriven core outputs reach an
        inverter input again instead of the hand-picked NAND2 and AND2.
      - serious
-     - FLOW_S1
-     - FLOW_S1_COVER
+     - The flow sets ``DONT_BUFFER_PORTS = 1`` and keeps the two nets from the core
+       dont_touch. The flow bench fails unless each reaches only the B input of its isolation
+       gate in the routed netlist.
+     - ``flow`` bench, isolation check on the routed always-on block
    * - S-2
      - The always-on part's cells leak 0.12 to 0.23 uA at 125 C by Liberty scaling, over its
        0.2 uA budget, and port buffers would add more.
@@ -265,7 +267,8 @@ and summed Liberty leakage. Nothing was simulated on transistors.
      - en is asynchronous, and an input delay on it makes OpenSTA infer a clock-gating check on
        the AND of clk and en that fails hold by 30 ns at every corner.
      - moderate
-     - FLOW_S3
+     - en gets a zero input delay, a 10 ns bound and no hold check, with the reason in the SDC,
+       and the core's reset window is timed from the falling edge that launches it.
      - ``flow`` bench, slack at the slow and fast corners
    * - S-4
      - With en high at power-up the core can start in the unused state code 2'b10, which read

@@ -15,6 +15,9 @@ export LEEWARD_BUDGET = $(FLOW_DIR)/budget.sdc
 
 # The lpflow cells carry extra rails or isolation behaviour, so none is mapped or inserted
 export DONT_USE_CELLS += sky130_fd_sc_hd__lpflow_*
+# The 0.42/0.5 um hvt pfet inside dlygate4sd3_1 leaks about 1 uA at vgs = 0 in the kit's ss model
+# at 125 C (8 pA at ff), so hold repair uses the other delay cells.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1
 
 # Timing corners
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib

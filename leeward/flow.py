@@ -80,6 +80,29 @@ def antenna_violations(log, source="detailed routing"):
     return count(counts[-1], "antenna net violations in %s" % source)
 
 
+INSTANCE = re.compile(r"^\s*(sky130_\w+)\s+(\\\S+|\w+)\s*\((.*?)\);", re.MULTILINE | re.DOTALL)
+PIN = re.compile(r"\.(\w+)\(\s*([^()]*?)\s*\)")
+# The core's outputs float while its rail is off, so each may reach only the NAND or AND input
+# of its isolation gate, where the other input (awake) cuts the path to ground.
+ISOLATION = {
+    "core_settle": [("sky130_fd_sc_hd__nand2_1", "pre_isolation", "B")],
+    "core_ready": [("sky130_fd_sc_hd__and2_1", "ready_isolation", "B")],
+}
+
+
+def isolation_loads(verilog, source="always-on netlist"):
+    """Check that each floating core output reaches only its isolation gate in the routed netlist."""
+    loads = {net: [] for net in ISOLATION}
+    for cell, name, body in INSTANCE.findall(verilog):
+        for pin, net in PIN.findall(body):
+            if net in loads:
+                loads[net].append((cell, name, pin))
+    for net, expected in ISOLATION.items():
+        if sorted(loads[net]) != expected:
+            raise FlowError("%s: %s reaches %s, not only its isolation gate" % (source, net, loads[net] or "nothing"))
+    return loads
+
+
 def worst_slack(reports):
     """Worst setup or hold slack over (source, text) timing reports."""
     values = [slack for source, text in reports for slack in worst_slacks(text, source)]
@@ -190,6 +213,7 @@ def flow(out):
         violations += antenna_violations(route_log, block)
 
     # Netlists with every placed cell, for the wake netlist
+    isolation_loads(read(Path(configured["wake_seq_always_on"]["RESULTS_DIR"]) / "6_final_cells.v"))
     for block, values in configured.items():
         shutil.copyfile(Path(values["RESULTS_DIR"]) / "6_final_cells.v", out / ("%s.v" % block))
     return slacks, violations

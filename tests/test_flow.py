@@ -118,3 +118,43 @@ def test_flow_without_its_tools_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     assert flow.main(["flow", "--out", str(tmp_path)]) == 1
     assert not (tmp_path / "wake_seq_core.v").exists()
+
+
+# isolation of the core's outputs
+
+ALWAYS_ON = """module wake_seq_always_on (core_ready, core_settle, pre, ready);
+ input core_ready;
+ input core_settle;
+ output pre;
+ output ready;
+
+ sky130_fd_sc_hd__nand2_1 pre_isolation (.A(bias_en),
+    .B(core_settle),
+    .Y(pre));
+ sky130_fd_sc_hd__and2_1 ready_isolation (.A(bias_en),
+    .B(core_ready),
+    .X(net1));
+ sky130_fd_sc_hd__buf_4 output3 (.A(net1),
+    .X(ready));
+endmodule
+"""
+
+
+def test_isolation_of_the_routed_block():
+    loads = flow.isolation_loads(ALWAYS_ON)
+    assert loads["core_settle"] == [("sky130_fd_sc_hd__nand2_1", "pre_isolation", "B")]
+    assert loads["core_ready"] == [("sky130_fd_sc_hd__and2_1", "ready_isolation", "B")]
+
+
+@pytest.mark.parametrize("old, new", [
+    # a buffer inserted on a floating core output
+    ("    .B(core_ready),\n", "    .B(net9),\n"),
+    # the output reaching an inverter as well
+    ("endmodule", " sky130_fd_sc_hd__inv_1 extra (.A(core_settle),\n    .Y(net5));\nendmodule"),
+    # the two gates swapped
+    ("    .B(core_settle),\n    .Y(pre)", "    .B(core_ready),\n    .Y(pre)"),
+])
+def test_isolation_faults_fail(old, new):
+    assert old in ALWAYS_ON
+    with pytest.raises(FlowError):
+        flow.isolation_loads(ALWAYS_ON.replace(old, new))
