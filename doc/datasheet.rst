@@ -115,15 +115,16 @@ bias_en and pre are internal. In OFF the bias is off, every path from vdd is cut
 sequencer's counter sits on a switched rail, so the macro draws only leakage. While pre is high
 the precharge network holds all four integrator nodes at the input common mode, so the filter
 starts from a known state whatever it held before. In READY the clock inside the sequencer
-stops, so no flop switches while the ADC converts. Measured from the ``en`` edge, pre falls
-after 22.5 to 23.5 clock periods and ``ready`` rises after 85.5 to 86.5, depending on where
-``en`` falls within the clock period.
+stops, so no flop switches while the ADC converts. Measured from the ``en`` edge, bias_en
+rises after 1 to 2 clock periods, pre falls after 22.5 to 23.5 and ``ready`` rises after 85.5 to
+86.5, depending on where the edge falls within the clock period. At 10 MHz ``ready`` therefore
+comes 8.55 to 8.65 us after ``en``.
 
 .. image:: wake_up.png
    :width: 70%
 
 The plot shows the ``wake`` bench at tt with 100 mV differential at the input. The output is
-within 1% of its final value XX us after ``en`` rises, and ``ready`` follows at XX us.
+within 1% of its final value 6.68 us after ``en`` rises, and ``ready`` follows at 8.62 us.
 
 Integration rules
 -----------------
@@ -136,21 +137,123 @@ Integration rules
 - The output common mode follows the input pins, so a common-mode shift at the input appears at
   the output.
 - The clock may run or stop in OFF and READY. It must run while the macro wakes.
-- Choose the trim code once per part, as the code whose corner frequency lies nearest 250 kHz.
-  The trim table below gives the step between codes, about 9% of 250 kHz.
+- Set the trim code to the one whose corner frequency lies nearest 250 kHz at the part's
+  process, supply and temperature. The best code moves with temperature (at tt it is 3 at 27 C,
+  and 5 at 125 C in the crossings run of the design notes), so the system must set it again when
+  the temperature moves, for example from a measurement of fc. The trim table below gives the
+  step between codes, about 9% of 250 kHz.
 
 Performance
 -----------
 
 Every row of the specification is listed with its limit and the worst figure over the corners
-it names. Every figure comes from the clean-clone CI run (``.ci/run``, which calls ``make test``)
-of this revision at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, high
-passives), ff_hot (1.89 V, 125 C, low passives), ss_hot (1.71 V, 125 C, high passives) and
-ff_cold (1.71 V, -40 C, low passives). The one drawn block, gm_cell (one ELTP with its
-common-mode amplifier), stands as its extracted layout in both integrators in every filter bench.
-Every other block is simulated as its schematic with estimated wire loads.
+it names. Every figure in this section comes from the clean-clone CI run (``.ci/run``, which
+calls ``make test``) of this revision at the five locked corners: tt (1.8 V, 27 C), ss_cold
+(1.71 V, -40 C, high passives), ff_hot (1.89 V, 125 C, low passives), ss_hot (1.71 V, 125 C, high
+passives) and ff_cold (1.71 V, -40 C, low passives). The one drawn block, gm_cell (one ELTP with
+its common-mode amplifier), stands as its extracted layout in both integrators in every filter
+bench. The sequencer is its routed netlist of kit cells, without wire parasitics. Every other
+block is simulated as its schematic with estimated wire loads.
 
-PERFORMANCE TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - THD, 300 mVpp differential at 50 kHz
+     - at most -40 dBc
+     - -45.4 dBc
+     - ff_cold
+     - ``thd`` bench, extracted gm_cell (-49.4 dBc at tt)
+   * - THD, stretch goal at tt
+     - at most -50 dBc
+     - -49.4 dBc
+     - tt
+     - ``thd`` bench, extracted gm_cell, missed
+   * - input-referred offset before trim, sigma of 50 samples
+     - at most 4 mV
+     - 3.85 mV
+     - tt
+     - ``offset`` bench, extracted gm_cell (3.79 mV at ss_cold)
+   * - corner frequency at the best trim code
+     - 220 to 280 kHz
+     - 243.5 to 255.2 kHz
+     - ss_hot, ss_cold
+     - ``trim`` bench, extracted gm_cell
+   * - corner frequency at mid-scale code (untrimmed)
+     - reported
+     - 194.4 to 378.1 kHz
+     - ss_hot, ff_cold
+     - ``trim`` bench, extracted gm_cell
+   * - output noise, 1 kHz to 1 MHz
+     - at most 150 uVrms
+     - 124.0 uVrms
+     - tt at 125 C
+     - ``noise`` bench (.noise), extracted gm_cell (106.0 uVrms at 27 C)
+   * - wake-up, output within 1% of final after ``en`` rises
+     - at most 10 us
+     - 6.77 us
+     - ff_hot
+     - ``wake`` bench, extracted gm_cell and the routed sequencer's transistors
+   * - supply current, active
+     - at most 300 uA
+     - 196.6 uA
+     - tt
+     - ``wake`` bench, extracted gm_cell
+   * - supply current, powered down, clock running
+     - at most 1 uA
+     - 0.138 uA
+     - ff_hot
+     - ``wake`` bench, extracted gm_cell and the routed sequencer's transistors
+   * - passband gain at 25 kHz, whole macro
+     - -1 to 1 dB
+     - -0.14 dB
+     - ss_cold
+     - ``func`` bench, extracted gm_cell (-0.13 dB at tt)
+   * - rejection of a 2.5 MHz ripple tone
+     - at least 30 dB
+     - 35.2 dB
+     - ff_cold
+     - ``func`` bench, extracted gm_cell (42.6 dB at tt)
+   * - phase margin of both common-mode loops
+     - at least 60 deg
+     - 78.1 deg
+     - ff_cold
+     - ``stab`` bench, codes 0, 7 and best, load grounded, floating and absent
+   * - bias and common-mode start-up from vss and from vdd
+     - at most 2 us
+     - 1.40 us
+     - ss_cold
+     - ``start`` bench, extracted gm_cell
+   * - model THD against the extracted filter
+     - at most 3 dB
+     - 0.64 dB
+     - tt
+     - ``model`` bench, model against extracted gm_cell
+   * - failed checks of the sequencer's testbench
+     - 0
+     - 0 of 3780
+     - RTL and gates
+     - ``logic`` bench, Icarus
+   * - worst slack of the routed sequencer, slow and fast
+     - at least 0 ns
+     - 0.56 ns and 0.17 ns
+     - ss_n40C_1v60, ff_n40C_1v95
+     - ``flow`` bench, OpenROAD with a 5% derate
+   * - routing violations of the sequencer
+     - 0
+     - 0
+     -
+     - ``flow`` bench
+   * - HD3 of gm_cell alone, worst of eight codes
+     - at most -40 dBc
+     - -45.5 dBc
+     - ff_cold
+     - gm_cell configuration, extracted, DRC and LVS clean
 
 The output noise is an estimate from ngspice's ``.noise`` analysis of the active filter at its
 operating point. ngspice has no periodic noise analysis, and its devices make no noise in a
@@ -166,17 +269,94 @@ of degree 11 in its differential input, fitted to the DC transfer of gm_cell (ex
 the plain ELTP at the corner and its best trim code, with their input-referred noise from
 ``.noise`` and the node capacitances of the kit's MIM at the corner. It solves the filter's node
 equations over a coherent record of 64 periods and 65536 points. At tt it agrees with the
-extracted filter within XX dB at 300 mVpp, and within 1.5 dB from 100 to 800 mVpp:
+extracted filter within 0.64 dB at 300 mVpp, and within 1.5 dB from 100 to 800 mVpp:
 
 .. image:: thd_amplitude.png
    :width: 70%
 
-LINEARITY TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Amplitude (mVpp)
+     - 100
+     - 200
+     - 300
+     - 400
+     - 500
+     - 600
+     - 800
+   * - model (dBc)
+     - -69.5
+     - -57.3
+     - -50.1
+     - -44.8
+     - -40.5
+     - -36.8
+     - -30.5
+   * - extracted filter (dBc)
+     - -68.0
+     - -56.5
+     - -49.4
+     - -44.2
+     - -39.9
+     - -36.3
+     - -29.9
+
+Both curves come from ``make linearity`` at tt and code 3, outside CI. The model row is the
+``model`` bench's own THD curve and the other row is the ``thd`` bench at each amplitude.
 
 The dynamic range is the output at the largest input that keeps THD at -40 dBc, over the
 integrated output noise from 1 kHz to 1 MHz, both from the model.
 
-DYNAMIC RANGE TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - THD at 300 mVpp, model
+     - THD at 300 mVpp, extracted filter
+     - Input at -40 dBc
+     - Output noise, model
+     - Dynamic range
+   * - tt
+     - 3
+     - -50.1 dBc
+     - -49.4 dBc
+     - 512 mVpp
+     - 110.0 uVrms
+     - 64.3 dB
+   * - ss_cold
+     - 3
+     - -46.9 dBc
+     - -46.3 dBc
+     - 433 mVpp
+     - 93.2 uVrms
+     - 64.3 dB
+   * - ff_hot
+     - 3
+     - -53.1 dBc
+     - -52.6 dBc
+     - 605 mVpp
+     - 133.1 uVrms
+     - 64.1 dB
+   * - ss_hot
+     - 7
+     - -53.9 dBc
+     - -52.8 dBc
+     - 630 mVpp
+     - 116.3 uVrms
+     - 65.6 dB
+   * - ff_cold
+     - 0
+     - -46.0 dBc
+     - -45.4 dBc
+     - 412 mVpp
+     - 106.1 uVrms
+     - 62.7 dB
+
+The model's noise counts each block's noise once per transconductor, so it takes the bias noise
+as independent in all four. At tt it gives 110.0 uVrms against 106.0 uVrms from the ``noise``
+bench on the transistors.
 
 Frequency response
 ------------------
@@ -184,7 +364,74 @@ Frequency response
 .. image:: frequency_response.png
    :width: 70%
 
-TRIM TABLE
+The plot shows the ``trim`` bench's AC response at each corner's best code in the CI run. Above
+the corner the response falls at 40 dB a decade to a minimum of -50 to -62 dB near 4 to 5 MHz,
+and then rises to a peak near 6.7 MHz, -42.7 dB at tt and -38.5 dB at ss_hot. The 2.5 MHz
+ripple is rejected by 35.2 dB at worst (``func`` bench, ff_cold). The cause of the 6.7 MHz peak
+has not been traced yet, and the response above 10 MHz was not simulated.
+
+The trim bench gives the corner frequency at every code. Each code adds one slice of 15 to
+every transconductor, about 9% of 250 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+     - ff_cold
+   * - 0
+     - 180.1
+     - 185.0
+     - 176.7
+     - 129.3
+     - **250.5**
+   * - 1
+     - 202.8
+     - 208.3
+     - 199.0
+     - 145.6
+     - 282.3
+   * - 2
+     - 225.6
+     - 231.7
+     - 221.2
+     - 161.8
+     - 314.1
+   * - 3
+     - **248.5**
+     - **255.2**
+     - **243.5**
+     - 178.2
+     - 345.8
+   * - 4
+     - 271.3
+     - 278.7
+     - 266.2
+     - 194.5
+     - 378.1
+   * - 5
+     - 294.3
+     - 302.2
+     - 288.5
+     - 210.9
+     - 410.0
+   * - 6
+     - 317.5
+     - 325.7
+     - 311.1
+     - 227.2
+     - 442.4
+   * - 7
+     - 340.3
+     - 349.4
+     - 333.9
+     - **243.5**
+     - 474.8
+
+Corner frequency in kHz; the best code at each corner is in bold.
 
 Layout
 ------

@@ -265,8 +265,16 @@ ready rises on the 85th, 21.5 and 84.5 periods after bias_en. Measured from the 
 (22.5 to 23.5 periods) and ready (85.5 to 86.5 periods) keep the ranges they had, and only
 bias_en comes half a period later. The core's reset now rises half a period before its first
 clock edge, so the counter's increment no longer needs its gate on reset_n. The two synchroniser
-flops map to dfrtn_1. The ``wake`` and ``func`` benches, which simulate this gate netlist on
-transistors, have not been run since the change.
+flops map to dfrtn_1. The change was then reviewed (S-1 to S-7 in the design review table), and
+the CI run of this revision ran the ``wake`` and ``func`` benches on the routed netlist of the
+changed sequencer at every corner.
+
+**Unused state read as ready.** The review found that the core's unused state code 2'b10, which
+only a power-up with en high can reach, read as ready with pre still high, and ready stopped the
+clock, so the state held until en fell. The default branch now returns to BIAS on the next edge,
+and ready decodes the whole state, so 2'b10 reads as not ready and the clock keeps running. The
+logic bench gives 0 failures in 3780 checks after the change, and its planted fault still gives
+414.
 
 Logic bench
 -----------
@@ -359,11 +367,11 @@ the RTL names for its clock gate and isolation gates. No lpflow cell is mapped o
      - die
    * - wake_seq_always_on
      - vdd
-     - 15
+     - 16
      - 22.2 x 22.2 um
    * - wake_seq_core
      - vdd_sw
-     - 27
+     - 30
      - 38.4 x 38.4 um
 
 Each block's grid names its own rail and vss, with met1 rails and met4 stripes that carry the
@@ -372,7 +380,9 @@ pins. The detailed router's seed is fixed, and two runs gave the same netlists a
 **Constraints.** Both blocks run on one 100 ns clock. In the always-on block it enters at
 ``clk``, and ``clock_inside`` carries a generated clock on its output port, so the interface is
 timed from the inside clock's edge at the block boundary. The core's clock is created on its
-``clock`` port. The two SDC files read one budget, ``flow/budget.sdc``:
+``clock`` port. The two SDC files read one budget, ``flow/budget.sdc``. The synchroniser takes
+the falling edge, so awake (the core's reset_n) is timed from the falling edge that launches it,
+half a period before the core's next rising edge:
 
 .. list-table::
    :header-rows: 1
@@ -382,13 +392,13 @@ timed from the inside clock's edge at the block boundary. The core's clock is cr
      - window after the inside clock's edge
    * - awake (core reset_n)
      - always-on to core
-     - 0.5 to 5 ns
+     - 0.5 to 5 ns after the falling edge
    * - core_settle, core_ready (core settle, ready)
      - core to always-on
-     - 0 to 5 ns
+     - 0 to 5 ns after the rising edge
 
 The lower end of the reset window covers the removal check of the core's flops, and the flow
-placed delay cells on both sides of it. ``en`` is asynchronous, so its paths keep only a 10 ns
+placed delay cells on the always-on side of it. ``en`` is asynchronous, so its paths keep only a 10 ns
 bound with no hold check. bias_en, pre and ready must settle within 20 ns of ``clk``. Inputs are
 driven by buf_2, and outputs see 10 fF between the blocks and 50 fF towards the filter.
 
@@ -412,28 +422,28 @@ antenna nets of the last check. KLayout's DRC of the flow's GDS is not run.
      - hold fast
      - violations
    * - wake_seq_always_on
-     - 1.267 ns
-     - 0.668 ns
-     - 3.792 ns
-     - 0.197 ns
+     - 0.702 ns
+     - 0.564 ns
+     - 3.534 ns
+     - 0.168 ns
      - 0
    * - wake_seq_core
-     - 3.482 ns
-     - 0.290 ns
-     - 4.515 ns
-     - 0.308 ns
+     - 2.958 ns
+     - 0.909 ns
+     - 4.362 ns
+     - 0.285 ns
      - 0
 
-The ``flow`` bench prints slack_slow_ns = 0.2898, slack_fast_ns = 0.1971 and violations = 0.
-The whole flow, both blocks and the four timing runs, took 61 to 66 s and 137 to 147 s of CPU
-time in three runs on this machine, which other jobs shared.
+In the CI run the ``flow`` bench printed slack_slow_ns = 0.5639, slack_fast_ns = 0.1677 and
+violations = 0. The whole flow, both blocks and the four timing runs, took 78 s and 128 s of CPU
+time there, and it runs once more in ``make`` for the wake netlist.
 
 **Wake netlist.** ``make`` writes the top from the RTL with both blocks as black boxes
 (``scripts/wake_seq_top.tcl``) and joins it with the two routed netlists, which the flow writes
 with every placed cell, in ``scripts/gates_to_spice.py``. Tap and fill cells hold no device and
 are left out. A decap cell would be kept, because it leaks, but the flow placed none. The header
 pfet and the 0.8 pF MIM on vdd_sw stay in ``leeward_gm.spice``. The ``wake`` bench on this
-netlist gives:
+netlist gave, in the CI run:
 
 .. list-table::
    :header-rows: 1
@@ -446,12 +456,17 @@ netlist gives:
    * - tt
      - 6.677
      - 8.621
-     - 0.00129
+     - 0.00130
      - 196.6
+   * - ss_hot
+     - 6.720
+     - 8.622
+     - 0.0858
+     - 256.5
    * - ff_hot
      - 6.766
      - 8.621
-     - 0.137
+     - 0.138
      - 200.1
 
 The one-piece Yosys netlist gave 6.677 us, 8.621 us and 0.00122 uA at tt, and 0.122 uA of
@@ -464,10 +479,12 @@ In the routed netlist core_settle and core_ready reach only their isolation gate
 
 **Clock latency mixed across corners.** With both corners in one session, the flow times the
 awake output against clock_inside's slow latency with fast data. It saw -0.62 ns of hold slack
-there and added two delay cells. Timed at the fast corner alone, the path has 0.58 ns with those
-cells, which add 0.72 ns, so without them it would miss by about 0.14 ns and one cell would do.
-The figures therefore come from the separate timing runs. The extra delay costs setup slack in
-the 5 ns window (1.27 ns is left at the slow corner), and we leave it.
+there and added two delay cells. Timed at the fast corner alone, the path had 0.58 ns with those
+cells, which added 0.72 ns, so without them it would miss by about 0.14 ns and one cell would do.
+The figures therefore come from the separate timing runs. These numbers are from the sequencer
+before its synchroniser moved to the falling edge. On the final sequencer the flow places three
+clkdlybuf4s50_1 on awake, and the always-on block keeps 0.70 ns of setup slack at the slow corner
+and 0.17 ns of hold slack at the fast one, so we leave the extra delay.
 
 **Open output in the routed netlist.** The clock tree builder placed a dummy load in the core
 (clkbuf_1 whose output drives nothing), and the converter, which allowed an open output only on
@@ -483,7 +500,10 @@ clkbuf_8. The blocks abut inside the macro, so the ports now get no buffers, and
 clkbuf_2 (``DONT_BUFFER_PORTS`` and ``CTS_BUF_LIST``). That gives 42 cells, timing still met at
 both corners, 151 s for the sequencer alone and 7.9 minutes for the ``wake`` transient at tt
 (8.8 at ff_hot), with 0.137 uA of idd_off at ff_hot. The transient is still over the 5 minute
-budget of one ngspice run, and ``func`` carries the same netlist.
+budget of one ngspice run, and ``func`` carries the same netlist. In the CI run of the final
+sequencer the ``wake`` transient at tt took 8.1 minutes while other benches shared the machine,
+and the whole ``.ci/run`` took 27 minutes, so the 5 minute budget of one run is missed and the
+30 minute budget of CI is kept.
 
 **Hold cells that leaked at ss_hot.** The first CI run on the routed netlists gave idd_off of
 1.95 uA at ss_hot, against 0.086 uA there with the one-piece netlist (the row itself is judged at
@@ -717,13 +737,68 @@ The model stays 0.5 to 0.8 dB below the transistors from 200 to 800 mVpp and 1.5
 100 mVpp, where the transistors' own floor starts to show. The whole bench takes about 1 minute
 50 seconds at tt on one core.
 
+In the CI run the ``model`` bench gave, at each corner's best code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model THD
+     - extracted filter THD
+     - difference
+     - model fc
+     - transistor fc
+   * - tt
+     - -50.06 dBc
+     - -49.42 dBc
+     - 0.64 dB
+     - 250.9 kHz
+     - 248.5 kHz
+   * - ss_cold
+     - -46.94 dBc
+     - -46.32 dBc
+     - 0.62 dB
+     - 257.6 kHz
+     - 255.2 kHz
+   * - ff_hot
+     - -53.13 dBc
+     - -52.63 dBc
+     - 0.50 dB
+     - 246.1 kHz
+     - 243.5 kHz
+   * - ss_hot
+     - -53.93 dBc
+     - -52.75 dBc
+     - 1.17 dB
+     - 245.0 kHz
+     - 243.5 kHz
+   * - ff_cold
+     - -45.98 dBc
+     - -45.43 dBc
+     - 0.55 dB
+     - 254.1 kHz
+     - 250.5 kHz
+
+The model is optimistic by 0.5 to 1.2 dB at every corner. The largest difference is at ss_hot,
+the only corner at the top code, and its cause was not looked into.
+
 **Systematic offset.** The offset row is the sigma of 50 mismatch samples about their mean, so
 a systematic offset from a sizing slip shifts the mean and passes it. The model prints the
 filter's systematic output offset from the fitted transfers (``offset_model_mv``), and a row of
 our own holds it to 0.5 mV at every corner. On the design it is 0.5 uV at tt. The planted fault
 ``tests/faults/short_m2_fingers.patch`` draws the plain ELTP's eight fixed M2 fingers 11 um long
 instead of 12 um. It gave 7.43 mV at tt (``signoff sim`` on a patched copy), while the model's
-THD moved by less than 0.1 dB and the extracted filter's by 0.06 dB.
+THD moved by less than 0.1 dB and the extracted filter's by 0.06 dB. The faults check of the CI
+run caught it.
+
+Open observations
+-----------------
+
+**Stopband peak near 6.7 MHz.** The ``trim`` bench's AC response at the best code falls to a
+minimum of -50 to -62 dB near 4 to 5 MHz and then rises to a peak near 6.7 MHz: -42.7 dB at tt
+and -38.5 dB at ss_hot in the CI run (the datasheet's frequency response plot). No row covers
+that band, and the 2.5 MHz rejection row holds with 35.2 dB at worst. The cause has not been
+traced, and the response above 10 MHz was not simulated.
 
 Rows not met
 ------------

@@ -44,7 +44,7 @@ def frequency_response(signoff, out):
     axes.axhline(-3.01, color="grey", linewidth=0.6, linestyle=":")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain (dB)")
-    axes.set_ylim(-40, 3)
+    axes.set_ylim(-70, 3)
     axes.set_title("Frequency response at the best trim code")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)

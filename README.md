@@ -64,7 +64,9 @@ passives), ff_hot (1.89 V, 125 C, low passives), ss_hot (1.71 V, 125 C, high pas
 is drawn, and its extraction stands in both integrators in every bench of the filter
 (`signoff/leeward_gm.toml`), so the filter rows come from the extracted gm_cell with every other
 block as its schematic. signoff labels them "on the schematic" because the other blocks are not
-drawn. No figure comes from a model, because the model is not built yet.
+drawn. One row compares the model of errors and noise with the extracted filter, and the
+sequencer's rows come from Icarus and from the stock OpenROAD flow. The datasheet in `doc/`
+gives the same figures with the model's dynamic range and the plots.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -75,9 +77,9 @@ drawn. No figure comes from a model, because the model is not built yet.
 | corner frequency at the best code | 220 to 280 kHz | 243.5 to 255.2 kHz | ss_hot, ss_cold | extracted gm_cell | met, within 2.6% of 250 kHz |
 | corner frequency at mid-scale code (untrimmed spread) | reported | 194.4 to 378.1 kHz | ss_hot, ff_cold | extracted gm_cell | reported |
 | output noise, 1 kHz to 1 MHz, estimated from .noise | at most 150 uVrms | 124.0 uVrms | tt at 125 C | extracted gm_cell | met (106.0 uVrms at 27 C) |
-| wake-up, output within 1% after the en edge | at most 10 us | 6.77 us | ff_hot | extracted gm_cell, sequencer's transistors | met |
+| wake-up, output within 1% after the en edge | at most 10 us | 6.77 us | ff_hot | extracted gm_cell, routed sequencer's transistors | met |
 | supply current, active | at most 300 uA | 196.6 uA | tt | extracted gm_cell | met |
-| supply current, powered down, clock running | at most 1 uA | 0.122 uA | ff_hot | extracted gm_cell, sequencer's transistors | met |
+| supply current, powered down, clock running | at most 1 uA | 0.138 uA | ff_hot | extracted gm_cell, routed sequencer's transistors | met |
 | passband gain at 25 kHz, whole macro | -1 to 1 dB | -0.14 dB | ss_cold | extracted gm_cell | met (-0.13 dB at tt) |
 | rejection of a 2.5 MHz ripple tone | at least 30 dB | 35.2 dB | ff_cold | extracted gm_cell | met (42.6 dB at tt) |
 | common-mode loop phase margin, both nodes, three loads, codes 0, 7 and best | at least 60 deg | 78.1 deg | ff_cold | extracted gm_cell | met |
@@ -87,12 +89,17 @@ drawn. No figure comes from a model, because the model is not built yet.
 | mirror PMOS Vsd - Vsdsat at code 7 (own row) | at least 100 mV | 289.8 mV | ss_hot | schematic | met |
 | lowest mirror gate at code 7 (own row) | at least 150 mV | 262.0 mV | ss_cold | schematic | met |
 | smallest Vds - Vdsat in the CMFB (own row) | at least 50 mV | 207.9 mV | ss_cold | schematic | met |
-| model THD against the extracted filter | within 3 dB | | | | no model yet (pending) |
-| sequencer bench, slack and routing | 0 failures, 0 ns, 0 violations | | | | no logic bench or flow yet (pending) |
+| model THD against the extracted filter | at most 3 dB | 0.64 dB | tt | model against extracted gm_cell | met (0.50 to 1.17 dB at the other corners) |
+| systematic output offset of the model (own row) | at most 0.5 mV | 0.0008 mV | ss_hot | model from extracted gm_cell and eltp sweeps | met |
+| failed checks of the sequencer's testbench | 0 | 0 of 3780 | RTL and gates | Icarus | met |
+| worst slack of the routed sequencer, 5% derate | at least 0 ns | 0.56 ns, 0.17 ns | slow, fast Liberty | OpenROAD flow | met |
+| routing violations of the sequencer | 0 | 0 | | OpenROAD flow | met |
 
-Two planted faults are caught. A patch that feeds the second integrator's damping transconductor
-with the output pins in the wrong order fails the thd row, and a patch to the layout script that
-puts the ELTP's M4 fingers on the wrong tail fails LVS.
+Four planted faults are caught. A patch that feeds the second integrator's damping transconductor
+with the output pins in the wrong order fails the thd row. A patch that draws the plain ELTP's
+fixed M2 fingers 11 um long instead of 12 um moves the model's systematic offset to 7.4 mV and
+fails its row. A patch to the layout script that puts the ELTP's M4 fingers on the wrong tail
+fails LVS, and a patch that compares the sequencer's count one edge late fails the logic bench.
 
 The crossings of the specification's ranges that the locked corners leave out (tt at 125 C, sf
 and fs at -40 C, ff at 125 C and 1.71 V, and passives against transistors) and a sweep of every
@@ -102,18 +109,21 @@ held there, and the design notes keep both tables.
 ## Building and testing
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`,
-xschem, Magic, Yosys with `read_slang`, ngspice, Python 3 with numpy and pytest, and `signoff`,
-the project's sign-off command.
+xschem, Magic, Yosys with `read_slang`, Icarus Verilog, ngspice, Python 3 with numpy and pytest,
+and `signoff`, the project's sign-off command. The plots also need matplotlib and cairosvg, which
+`make plots` installs.
 
     make            # netlists the xschem cells, draws gm_cell, routes the sequencer's two blocks in the stock OpenROAD flow and converts them to SPICE
     make test       # pytest, then signoff run on every configuration in signoff/, then signoff/pending
     make sweep      # thd bench at every trim code and corner, outside CI
     make crossings  # each block's shortest bench at the crossings of the specification's ranges, outside CI
+    make linearity  # THD against amplitude at tt, model and extracted filter, outside CI
     make picture    # the layout picture in doc/
+    make plots      # the datasheet's plots, from the last make test and make linearity
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, which is the one list of what is not met
-or not built yet. A whole `make test` took 26 to 29 minutes on 8 cores.
+or not built yet. The last two clean-clone runs of `.ci/run` took 27 and 28 minutes on 8 cores.
 
 ## Layout of the repository
 
@@ -125,8 +135,8 @@ or not built yet. A whole `make test` took 26 to 29 minutes on 8 cores.
 | `netlist/` | hand-written SPICE above the leaves: integrator, leeward_core, leeward_gm |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
 | `flow/` | the OpenROAD flow's configuration, constraints and timing script for the sequencer's two blocks |
-| `benches/` | ngspice decks and fixtures, one bench per figure prefix |
-| `leeward/` | bench commands and measurement code in Python |
+| `benches/` | ngspice decks and fixtures, one bench per figure prefix, and the sequencer's SystemVerilog testbench |
+| `leeward/` | bench commands, measurement code and the model of errors and noise in Python |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their input cases and the planted faults |
-| `doc/` | the transconductor document, design review table, design notes and the layout picture |
+| `doc/` | the datasheet, the transconductor document, the design review table, the design notes and the plots |
