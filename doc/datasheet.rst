@@ -443,3 +443,6 @@ bench. The rest of the macro is not drawn yet.
 
 .. image:: gm_cell_layout.png
    :width: 70%
+
+The plots in this document are drawn by ``scripts/plot_datasheet.py`` (``make plots``) from the
+records of the CI run and of ``make linearity``, and the layout picture by ``make picture``.

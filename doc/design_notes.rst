@@ -669,6 +669,59 @@ leaving out the stretch row, which asks for -50 dBc at tt only.
      - 1.32 us
      - 6.74 us, 180 uA
 
+After the sequencer was routed as two blocks and its synchroniser moved to the falling edge, the
+``wake`` bench alone was run again at the same eight crossings (``scripts/crossings.py --bench
+wake``), on the routed netlist without the dlygate4sd3_1 cells. Every row it holds was met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - settle
+     - ready
+     - idd_off
+     - idd_active
+   * - tt, 1.8 V, 125 C
+     - 6.71 us
+     - 8.62 us
+     - 0.099 uA
+     - 228 uA
+   * - sf, 1.71 V, -40 C
+     - 6.78 us
+     - 8.62 us
+     - 0.001 uA
+     - 165 uA
+   * - fs, 1.71 V, -40 C
+     - 6.81 us
+     - 8.62 us
+     - 0.001 uA
+     - 164 uA
+   * - ff, 1.71 V, 125 C, low passives
+     - 6.77 us
+     - 8.62 us
+     - 0.133 uA
+     - 199 uA
+   * - ff, 1.89 V, 125 C, high passives
+     - 6.74 us
+     - 8.62 us
+     - 0.138 uA
+     - 244 uA
+   * - ss, 1.71 V, -40 C, low passives
+     - 6.90 us
+     - 8.62 us
+     - 0.001 uA
+     - 150 uA
+   * - ss, 1.71 V, 125 C, low passives
+     - 6.66 us
+     - 8.62 us
+     - 0.086 uA
+     - 214 uA
+   * - ff, 1.71 V, -40 C, high passives
+     - 6.74 us
+     - 8.62 us
+     - 0.001 uA
+     - 180 uA
+
 The only figure near a target is fc at ss with low passives and -40 C, where code 0 gives
 235.3 kHz, 5.9% under 250 kHz. The row allows 12%, and the 6% aim applies to the locked corners.
 The powered-down current stays under 0.13 uA at every crossing. The first cut, run the same way,

@@ -103,8 +103,9 @@ fails LVS, and a patch that compares the sequencer's count one edge late fails t
 
 The crossings of the specification's ranges that the locked corners leave out (tt at 125 C, sf
 and fs at -40 C, ff at 125 C and 1.71 V, and passives against transistors) and a sweep of every
-trim code at every corner were run once outside CI (`make crossings`, `make sweep`). Every row
-held there, and the design notes keep both tables.
+trim code at every corner were run once outside CI (`make crossings`, `make sweep`), and the
+wake bench was run at the crossings again on the routed sequencer. Every row held there, and the
+design notes keep the tables.
 
 ## Building and testing
 
