@@ -669,6 +669,11 @@ leaving out the stretch row, which asks for -50 dBc at tt only.
      - 1.32 us
      - 6.74 us, 180 uA
 
+The only figure near a target is fc at ss with low passives and -40 C, where code 0 gives
+235.3 kHz, 5.9% under 250 kHz. The row allows 12%, and the 6% aim applies to the locked corners.
+The powered-down current stays under 0.13 uA at every crossing. The first cut, run the same way,
+collapsed at tt and 125 C (-6.8 dBc) and gave -36.2 dBc at ss and ff at -40 C with low passives.
+
 After the sequencer was routed as two blocks and its synchroniser moved to the falling edge, the
 ``wake`` bench alone was run again at the same eight crossings (``scripts/crossings.py --bench
 wake``), on the routed netlist without the dlygate4sd3_1 cells. Every row it holds was met:
@@ -722,10 +727,7 @@ wake``), on the routed netlist without the dlygate4sd3_1 cells. Every row it hol
      - 0.001 uA
      - 180 uA
 
-The only figure near a target is fc at ss with low passives and -40 C, where code 0 gives
-235.3 kHz, 5.9% under 250 kHz. The row allows 12%, and the 6% aim applies to the locked corners.
-The powered-down current stays under 0.13 uA at every crossing. The first cut, run the same way,
-collapsed at tt and 125 C (-6.8 dBc) and gave -36.2 dBc at ss and ff at -40 C with low passives.
+With the routed sequencer the powered-down current stays under 0.14 uA at every crossing.
 
 Model of errors and noise
 -------------------------
