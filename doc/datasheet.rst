@@ -117,13 +117,14 @@ the precharge network holds all four integrator nodes at the input common mode, 
 starts from a known state whatever it held before. In READY the clock inside the sequencer
 stops, so no flop switches while the ADC converts. Measured from the ``en`` edge, bias_en
 rises after 1 to 2 clock periods, pre falls after 22.5 to 23.5 and ``ready`` rises after 85.5 to
-86.5, depending on where the edge falls within the clock period. At 10 MHz ``ready`` therefore
-comes 8.55 to 8.65 us after ``en``.
+86.5, depending on where the edge falls within the clock period, as the ``logic`` bench checks
+on the RTL and on gates. At 10 MHz ``ready`` therefore comes 8.55 to 8.65 us after ``en``.
 
 .. image:: wake_up.png
    :width: 70%
 
-The plot shows the ``wake`` bench at tt with 100 mV differential at the input. The output is
+The plot shows the ``wake`` bench of the CI run at tt, with the extracted gm_cell, the routed
+sequencer's transistors and 100 mV differential at the input. The output is
 within 1% of its final value 6.68 us after ``en`` rises, and ``ready`` follows at 8.62 us.
 
 Integration rules
@@ -306,7 +307,8 @@ Both curves come from ``make linearity`` at tt and code 3, outside CI. The model
 ``model`` bench's own THD curve and the other row is the ``thd`` bench at each amplitude.
 
 The dynamic range is the output at the largest input that keeps THD at -40 dBc, over the
-integrated output noise from 1 kHz to 1 MHz, both from the model.
+integrated output noise from 1 kHz to 1 MHz, both from the model. The table comes from the
+``model`` bench of the CI run, which also simulates the extracted filter's THD at 300 mVpp.
 
 .. list-table::
    :header-rows: 1
@@ -370,8 +372,8 @@ and then rises to a peak near 6.7 MHz, -42.7 dB at tt and -38.5 dB at ss_hot. Th
 ripple is rejected by 35.2 dB at worst (``func`` bench, ff_cold). The cause of the 6.7 MHz peak
 has not been traced yet, and the response above 10 MHz was not simulated.
 
-The trim bench gives the corner frequency at every code. Each code adds one slice of 15 to
-every transconductor, about 9% of 250 kHz.
+The ``trim`` bench of the CI run, with the extracted gm_cell, gives the corner frequency at every
+code. Each code adds one slice of 15 to every transconductor, about 9% of 250 kHz.
 
 .. list-table::
    :header-rows: 1

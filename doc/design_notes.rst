@@ -837,6 +837,21 @@ In the CI run the ``model`` bench gave, at each corner's best code:
 The model is optimistic by 0.5 to 1.2 dB at every corner. The largest difference is at ss_hot,
 the only corner at the top code, and its cause was not looked into.
 
+**A two-point AC sweep with one point.** The model's capacitor deck first ran ``ac lin 2`` from
+100 to 200 kHz, and ngspice wrote a single row, which the record reader refuses. The deck now
+runs ``ac dec 10`` over the same span and checks that every capacitance is the same at both ends.
+
+**Microvolt offset read as a missing prefix.** signoff took the model's systematic offset of
+0.0005 mV for a figure printed without its unit's prefix and left the row unmeasured. The
+``model`` bench lists it under ``as_printed``, because the offset of a symmetric design really
+is microvolts.
+
+**Fault patch without its header.** When the sequencer's unused state was fixed, the planted
+logic fault no longer applied, and the patch was regenerated with a shell redirect that emptied
+the file before its header was read. The first CI run's faults check refused the patch for
+lacking its deliberate-test-bug lines. The header is back and the patch applies to the current
+RTL.
+
 **Systematic offset.** The offset row is the sigma of 50 mismatch samples about their mean, so
 a systematic offset from a sizing slip shifts the mean and passes it. The model prints the
 filter's systematic output offset from the fitted transfers (``offset_model_mv``), and a row of

@@ -6,8 +6,8 @@ from leeward import flow
 from leeward.flow import FlowError
 
 CASES = Path(__file__).parent / "cases"
-TIMING = (CASES / "flow_timing.rpt").read_text()
-ROUTE_LOG = (CASES / "flow_route.log").read_text()
+TIMING = (CASES / "flow_timing.txt").read_text()
+ROUTE_LOG = (CASES / "flow_route.txt").read_text()
 
 FINAL_COUNT = "[INFO DRT-0199]   Number of violations = 0."
 NETS_CLEAN = "[INFO ANT-0002] Found 0 net violations."

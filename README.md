@@ -97,8 +97,8 @@ gives the same figures with the model's dynamic range and the plots.
 
 Four planted faults are caught. A patch that feeds the second integrator's damping transconductor
 with the output pins in the wrong order fails the thd row. A patch that draws the plain ELTP's
-fixed M2 fingers 11 um long instead of 12 um moves the model's systematic offset to 7.4 mV and
-fails its row. A patch to the layout script that puts the ELTP's M4 fingers on the wrong tail
+fixed M2 fingers 11 um long instead of 12 um moves the model's systematic offset to 7.4 mV (at tt,
+in a `signoff sim` run on a patched copy, model from the extracted gm_cell) and fails its row. A patch to the layout script that puts the ELTP's M4 fingers on the wrong tail
 fails LVS, and a patch that compares the sequencer's count one edge late fails the logic bench.
 
 The crossings of the specification's ranges that the locked corners leave out (tt at 125 C, sf
