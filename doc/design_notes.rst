@@ -502,8 +502,8 @@ both corners, 151 s for the sequencer alone and 7.9 minutes for the ``wake`` tra
 (8.8 at ff_hot), with 0.137 uA of idd_off at ff_hot. The transient is still over the 5 minute
 budget of one ngspice run, and ``func`` carries the same netlist. In the CI run of the final
 sequencer the ``wake`` transient at tt took 8.1 minutes while other benches shared the machine,
-and the whole ``.ci/run`` took 27 and 31 minutes in the last two clean-clone runs, so the
-5 minute budget of one run is missed and CI stays near its 30 minute budget.
+and the whole ``.ci/run`` took 31 and 33 minutes in the last two clean-clone runs, so both the
+5 minute budget of one run and the 30 minute aim of CI are missed.
 
 **Hold cells that leaked at ss_hot.** The first CI run on the routed netlists gave idd_off of
 1.95 uA at ss_hot, against 0.086 uA there with the one-piece netlist (the row itself is judged at

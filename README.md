@@ -124,7 +124,7 @@ and `signoff`, the project's sign-off command. The plots also need matplotlib an
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, which is the one list of what is not met
-or not built yet. The last two clean-clone runs of `.ci/run` took 27 and 31 minutes on 8 cores.
+or not built yet. The last two clean-clone runs of `.ci/run` took 31 and 33 minutes on 8 cores, over the 30 minute aim.
 
 ## Layout of the repository
 
