@@ -249,8 +249,8 @@ clock edge in the 0.1 ns-step run over the first seven counts at tt. The header 
 with a 20 x 20 um MIM (0.8 pF), and the same run dips to 1.72 V. Over the whole count (5 ns
 steps with the tighter chgtol) the lowest point is 1.63 V, when seven counter bits flip
 together at the 63 to 64 edge.
-The wider header still leaves idd_off at 0.028 uA at ff_hot in the ``wake`` bench, far below
-the 1 uA limit.
+With the wider header the ``wake`` bench of the first cut, with the one-piece synthesised
+sequencer, gave 0.028 uA of idd_off at ff_hot, far below the 1 uA limit.
 
 **Short en pulses reaching bias_en.** On the sequencer as first written, the logic bench failed
 its pulse checks on the RTL and on gates. An en pulse of 95 or 99.9 ns that rose 10 ns after a
@@ -469,8 +469,8 @@ netlist gave, in the CI run:
      - 0.138
      - 200.1
 
-The one-piece Yosys netlist gave 6.677 us, 8.621 us and 0.00122 uA at tt, and 0.122 uA of
-idd_off at ff_hot in the last CI run.
+The one-piece Yosys netlist had given 6.677 us, 8.621 us and 0.00122 uA at tt, and 0.122 uA of
+idd_off at ff_hot, in the CI run of the revision before the flow.
 
 **Isolation gates without supply pins.** The first always-on run marked the isolation gates and
 the clock gate dont_touch, to keep buffers off the core's floating outputs, and global_connect

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading and hand calculation against
-the PDK's model cards, mismatch constants and Liberty files. A second reading of the revised plan
+The plan was reviewed before any circuit was designed. The review read it against the PDK's
+model cards, mismatch constants and Liberty files and computed each budget from their figures,
+without simulating. A second reading of the revised plan
 added the cases R-1 to R-3. The table keeps each finding with its failing case, the fix now in
 the design, and the run that covers it. Where that run does not exist yet, the finding's row in
 ``signoff/pending`` says so.
@@ -51,7 +52,8 @@ the design, and the run that covers it. Where that run does not exist yet, the f
      - serious
      - The linearity budget is one ELTP's HD3 less 0.5 dB. The stretch row is expected to be
        missed.
-     - ``thd`` and ``thd_stretch`` rows, model THD by transconductor (model not built yet)
+     - ``thd`` and ``thd_stretch`` rows, and the ``model`` bench, which fits each
+       transconductor's polynomial separately
    * - DR-6
      - Counting every noise source of each ELTP gives 116 to 148 uVrms with the first
        capacitors, against 150 uVrms.
@@ -109,9 +111,9 @@ The first cut was then run unchanged at the crossings of the specification's ran
 findings DR-10 to DR-15 moved the plan to its third revision with two more locked corners,
 ss_hot and ff_cold. A reading of that revision's first draft against the kit's model cards gave
 DR-16 to DR-20. The sliced transconductor that answers them (described in the transconductor
-document) was then reviewed before it was simulated, by one reviewer who had only the
-specification and that plan. The reviewer characterised single kit devices in ngspice and worked
-the rest by hand. Its findings are T-1 to T-6.
+document) was then reviewed before it was simulated, by a review that had only the
+specification and that plan. The review characterised single kit devices in ngspice and computed
+the stack headroom, noise, offset and loop margins from those figures. Its findings are T-1 to T-6.
 
 .. list-table::
    :header-rows: 1
@@ -233,8 +235,8 @@ Review of the revised sequencer
 
 The logic bench found that a short en pulse could reach bias_en, and the synchroniser was moved
 to the falling clock edge. That change was reviewed before the flow and the transistor benches
-were run on it, by one reviewer who had only the specification and the revised sequencer plan
-with its RTL. The reviewer simulated the RTL and a Yosys gate netlist in Icarus, timed that
+were run on it, by a review that had only the specification and the revised sequencer plan
+with its RTL. The review simulated the RTL and a Yosys gate netlist in Icarus, timed that
 netlist in OpenSTA at four Liberty corners, ran OpenROAD's port buffering on the always-on block,
 and summed Liberty leakage. Nothing was simulated on transistors.
 
@@ -296,10 +298,13 @@ and summed Liberty leakage. Nothing was simulated on transistors.
      - minor
      - None needed in the bench. It starts every run with en high and every flop unknown, then
        drops en, so the first reset comes from a real falling edge. Its packed ``$isunknown``
-       check passes on the design and fails under the planted fault.
-     - ``logic`` bench reset test
+       check passes on the design. The planted late-ready fault does not reach it (its failures
+       are plan and timing failures with every output known), so a second patch takes ready
+       from the core without its isolation gate, and the reset check then reports unknown
+       outputs after en falls.
+     - ``logic`` bench reset test, and the logic test that applies the isolation patch
 
-The reviewer checked and found right the state timing, the clock gate (no runt pulse, setup
+The review checked and found right the state timing, the clock gate (no runt pulse, setup
 slack 47 ns), short en pulses up to 100 ns at 15 phases, en dropped in 29 places, en edges near
 clock edges, the synchroniser's metastability window (about one period to resolve), the core's
 reset recovery and removal (about 49 to 50 ns of slack), the isolation while vdd_sw decays, and
