@@ -1,7 +1,8 @@
 # leeward-gm build and test
 
 CELLS := eltp cmfb gm_cell bias precharge
-SPICE := $(CELLS:%=build/spice/%.spice) build/spice/gm_cell_lvs.spice build/spice/wake_seq.spice
+SPICE := $(CELLS:%=build/spice/%.spice) build/spice/gm_cell_lvs.spice build/spice/eltp_lvs.spice \
+	build/spice/wake_seq.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -22,31 +23,36 @@ build/spice/%.spice: cells/%.sch $(wildcard cells/*.sym) xschemrc
 # gm_cell's netlist carries its own copies of eltp and cmfb
 build/spice/gm_cell.spice: cells/eltp.sch cells/cmfb.sch
 
-# gm_cell for LVS, with the estimated wire loads left out (lvs_ignore=open)
-build/spice/gm_cell_lvs.spice: cells/gm_cell.sch cells/eltp.sch cells/cmfb.sch $(wildcard cells/*.sym) xschemrc
+# Drawn cells for LVS, with the estimated wire loads left out (lvs_ignore=open)
+build/spice/%_lvs.spice: cells/%.sch $(wildcard cells/*.sym) xschemrc
 	@mkdir -p build/spice $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschemrc --tcl 'set lvs_ignore 1; set undo_type memory' \
-		-o build/spice -N gm_cell_lvs.spice $< > build/spice/gm_cell_lvs.log 2>&1
-	grep -qi '^\.subckt gm_cell ' $@
+		-o build/spice -N $*_lvs.spice $< > build/spice/$*_lvs.log 2>&1
+	grep -qi '^\.subckt $* ' $@
 	! grep -qi '^c' $@
 
-# Drawn gm_cell
-layout: build/layout/gm_cell.gds
+build/spice/gm_cell_lvs.spice: cells/eltp.sch cells/cmfb.sch
+
+# Drawn transconductors, both from one script
+DRAWN := build/layout/gm_cell.gds build/layout/eltp.gds
+
+layout: $(DRAWN)
 
 # Magic exits 0 after an error in the script and leaves the old GDS, so the GDS is removed first
 # and the log is checked.
-build/layout/gm_cell.gds: layout/gm_cell.tcl
+$(DRAWN) &: layout/transconductor.tcl
 	@mkdir -p build/layout
-	rm -f $@
-	$(MAGIC) $< > build/layout/gm_cell.log 2>&1 < /dev/null
-	! grep -q '^Error' build/layout/gm_cell.log
-	test -s $@
+	rm -f $(DRAWN)
+	$(MAGIC) $< > build/layout/transconductor.log 2>&1 < /dev/null
+	! grep -q '^Error' build/layout/transconductor.log
+	test -s build/layout/gm_cell.gds
+	test -s build/layout/eltp.gds
 
 # Layout picture for the docs, outside CI
 PYTHON_EXE ?= python3
 
-picture: build/layout/gm_cell.gds scripts/plot_layout.py
-	$(PYTHON_EXE) scripts/plot_layout.py $< doc/gm_cell_layout.png --width 1400
+picture: $(DRAWN) scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $(DRAWN) doc/gm_cell_layout.png --width 1400
 
 # Sequencer
 # The flow routes the always-on part and the switched core as two blocks, and the wake
