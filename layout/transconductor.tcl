@@ -262,7 +262,7 @@ set input(2) {mid mid 2}
 set input(3) {outp inn 2}
 
 proc draw {name with_cmfb} {
-    global tracks groups line input pitch trackw colpitch quiet sink_units damp_length damp_mim
+    global tracks groups line input pitch trackw colpitch sink_units damp_length damp_mim
 
     set tracks {}
     cellname create $name
@@ -284,17 +284,13 @@ proc draw {name with_cmfb} {
     set y 0.6
     set tail_n {n 13.5 2 vss vss vss}
     set row [list $tail_n]
-    set pairs {{tail1 tail2}}
+    set pairs {{tail1@ tail2@}}
     if {$with_cmfb} {lappend pairs {c_tailp c_tailn}}
     foreach pair $pairs {
         set position 0
         foreach group $groups {
             set gate [dict get $line $group]
-            lassign $pair one two
-            if {$one eq "tail1"} {
-                set one tail1$group
-                set two tail2$group
-            }
+            lassign [string map [list @ $group] $pair] one two
             set one [list n 13.5 2 $one $gate vss]
             set two [list n 13.5 2 $two $gate vss]
             if {$position % 2} {lappend row $two $one} else {lappend row $one $two}

@@ -1,4 +1,4 @@
-"""Draw a GDS as a PNG, for the layout picture in the transconductor document."""
+"""Draw GDS cells side by side as a PNG, for the layout picture in the transconductor document."""
 
 import argparse
 import os
@@ -25,19 +25,34 @@ LAYERS = [
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
+    parser.add_argument("gds", nargs="+")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=1200)
+    parser.add_argument("--gap", type=float, default=20.0, help="space between cells (um)")
     args = parser.parse_args()
 
-    if not os.path.isfile(args.gds):
-        sys.exit(f"no layout at {args.gds}")
+    # Each cell's tree is copied under one top, left to right
+    picture = db.Layout()
+    top = picture.create_cell("picture")
+    x = 0
+    for path in args.gds:
+        if not os.path.isfile(path):
+            sys.exit(f"no layout at {path}")
+        source = db.Layout()
+        source.read(path)
+        picture.dbu = source.dbu
+        cell = source.top_cell()
+        copy = picture.create_cell(cell.name)
+        copy.copy_tree(cell)
+        box = copy.bbox()
+        top.insert(db.CellInstArray(copy.cell_index(), db.Trans(db.Point(x - box.left, -box.bottom))))
+        x += box.width() + round(args.gap / picture.dbu)
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(args.gds, True)
+    view.show_layout(picture, True)
     for source, colour in LAYERS:
         node = lay.LayerPropertiesNode()
         node.source = source
