@@ -18,8 +18,9 @@ set colpitch 1.0
 set tapnet(n) vss
 set tapnet(p) vdd
 
-# The ELTP mirror drains are the loop's high-impedance nodes. Their tracks get a free pitch on
-# each side, and their metal3 columns stand over the mirror rather than at the right edge.
+# The ELTP mirror drains are the loop's high-impedance nodes, so their tracks get a free pitch
+# on each side. Their metal3 columns, and those of mid and copy, stand over the mirror rather
+# than at the right edge.
 set quiet {drain1 drain2}
 
 proc grid {v} { return [expr {round($v * 200.0)}] }
@@ -278,7 +279,8 @@ proc draw {name with_cmfb} {
     set mirror_row [concat [list $pmos_dummy] $mirror_half [lreverse $mirror_half] [list $pmos_dummy]]
     set xpmos 1.5
     set xmid [expr {$xpmos + [row_width $mirror_row] / 2.0}]
-    set local [dict create drain1 [expr {$xmid - 0.5}] drain2 [expr {$xmid + 0.5}]]
+    set local [dict create drain1 [expr {$xmid - 0.5}] drain2 [expr {$xmid + 0.5}] \
+        mid [expr {$xmid + 1.5}] copy [expr {$xmid + 2.5}]]
 
     # Tail row: tail units interdigitated pair by pair, the ELTP's and then the CMFB's
     set y 0.6
@@ -414,8 +416,7 @@ proc draw {name with_cmfb} {
     }
     set ytop [expr {$ytrack + 0.6}]
 
-    # Tracks, and a metal3 column for every net that leaves its channel or is a port:
-    # the quiet nets at the mirror, the rest at the right edge
+    # Tracks, and a metal3 column for every net that leaves its channel or is a port
     set ports {inp inn outp outn}
     if {$with_cmfb} {lappend ports refp refn}
     lappend ports vbn vbt0 vbt1 vbt2 vdd vss
