@@ -1,7 +1,8 @@
 # ELTP transconductors: gm_cell (one ELTP with its CMFB) and the plain eltp, drawn from the
 # same rows and written to build/layout/gm_cell.gds and build/layout/eltp.gds
 
-# Damping network and follower sinks, as sized in the eltp schematic
+# Follower sinks and damping network, as sized in the eltp schematic: W 13.5 L 2 units in each
+# of M23 and M24, the length of R1 and R2 (um) and the side of C1 and C2 (um)
 set sink_units 1
 set damp_length 148
 set damp_mim 25
@@ -270,7 +271,8 @@ proc draw {name with_cmfb} {
     load $name
 
     # ELTP mirror in common centroid: every device split in two halves mirrored about the
-    # middle, so each has its centroid there, with dummies at both ends
+    # middle, so each has its centroid there, with dummies at both ends. From the ends
+    # inwards: M14, M16, M18, M15, M13, M17.
     set mirror_half {
         {p 6 5 mid mirror1 vdd} {p 6 5 copy mirror1 vdd} {p 6 5 outn mirror2 vdd}
         {p 6 5 outp mirror1 vdd} {p 6 5 drain1 mirror1 vdd} {p 6 5 drain2 mirror2 vdd}
