@@ -660,7 +660,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} -100 -1150 0 0 {name=M23
+C {sky130_fd_pr/nfet3_01v8.sym} -100 -1150 0 0 {name=M23[2:0]
 L=2
 W=13.5
 body=vss
@@ -683,9 +683,9 @@ N -80 -1120 -80 -1090 {lab=vss}
 C {devices/lab_pin.sym} -160 -1150 0 0 {name=l15 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} -80 -1090 0 0 {name=l16 sig_type=std_logic lab=vss}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1340 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1340 0 0 {name=C1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 -1270 0 0 {name=R1
-L=148
+L=12
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -711,7 +711,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 900 -1150 0 0 {name=M24
+C {sky130_fd_pr/nfet3_01v8.sym} 900 -1150 0 0 {name=M24[2:0]
 L=2
 W=13.5
 body=vss
@@ -735,13 +735,13 @@ C {devices/lab_pin.sym} 840 -1150 0 0 {name=l17 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 920 -1090 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {M21, M22: lvt 2/1 followers hold each mirror gate about 0.6 V
 below its drain, so M1 and M2 keep their drains near 1.1 V.
-Short and at a whole unit current, so they drive the 1.2 pF
-of mirror gates well past 2.5 MHz.
-M23, M24: one tail unit on vbn, 0.9 uA at every code} 340 -1215 0 0 0.2 0.2 {layer=4}
+M23, M24: three tail units on vbn each, 2.7 uA at every code.
+With one unit the follower's pole sat near 3 MHz, under the
+loop's crossing once the drains carried their extracted load} 340 -1215 0 0 0.2 0.2 {layer=4}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 -1340 0 0 {name=C2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 -1340 0 0 {name=C2 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1180 -1270 0 0 {name=R2
-L=148
+L=12
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -750,10 +750,12 @@ N 1180 -1310 1180 -1300 {lab=damp2}
 C {devices/lab_wire.sym} 1180 -1310 0 0 {name=l37 sig_type=std_logic lab=damp2}
 N 1160 -1270 1140 -1270 {lab=vss}
 C {devices/lab_pin.sym} 1140 -1270 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {C1, C2 25 x 25 (1.25 pF) in series with R1, R2 (res_high_po, 150 kOhm):
-they damp the follower loops, and the resistor keeps the capacitor
-from lifting Gm near 3 MHz. Without them the follower loops ring
-and break into a relaxation oscillation} 1380 -1300 0 0 0.2 0.2 {layer=4}
+T {C1, C2 70 x 70 (about 10 pF) in series with R1, R2 (res_high_po
+0.35 x 12, about 12 kOhm) carry each mirror drain onto its gate past the
+follower above 1.5 MHz, so the drain's 0.7 pF of wiring and plate edge
+sees one dominant pole. Without them the follower loops ring and break
+into a relaxation oscillation. A 60 x 60 MIM left 0.83 dB of peaking at
+ff_hot, and a resistor of 8 or 16 um changed it by under 0.05 dB} 1380 -1300 0 0 0.2 0.2 {layer=4}
 
 T {copy of the M1 branch into outn} 2200 -1200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2340 -1020 0 1 {name=M19
@@ -798,21 +800,25 @@ cut's 4/8) with room for M16 at the code 7 peak at ss_hot.
 Short, so the copy pole stays above 10 MHz and outn keeps
 its excess phase under 2 deg at ss_hot} 2200 -1300 0 0 0.2 0.2 {layer=4}
 
-T {estimated wire loads} 0 -400 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 -300 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 120 -300 0 0 {name=C4 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 240 -300 0 0 {name=C5 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 360 -300 0 0 {name=C6 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 480 -300 0 0 {name=C7 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 600 -300 0 0 {name=C8 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 720 -300 0 0 {name=C9 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 840 -300 0 0 {name=C10 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 960 -300 0 0 {name=C11 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 1080 -300 0 0 {name=C12 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 1200 -300 0 0 {name=C13 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 1320 -300 0 0 {name=C14 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 1440 -300 0 0 {name=C15 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 1560 -300 0 0 {name=C16 m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+T {wire loads from gm_cell's extraction} 0 -400 0 0 0.3 0.3 {}
+T {Each load is the net's total extracted capacitance in the drawn gm_cell, coupling
+included, so the mirror and midpoint loops are designed with what the layout puts there} 0 -460 0 0 0.2 0.2 {layer=4}
+C {devices/capa.sym} 0 -300 0 0 {name=C3 m=1 value=230.6f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 120 -300 0 0 {name=C4 m=1 value=236.1f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 240 -300 0 0 {name=C5 m=1 value=87.6f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 360 -300 0 0 {name=C6 m=1 value=95.2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 480 -300 0 0 {name=C7 m=1 value=128.5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 600 -300 0 0 {name=C8 m=1 value=131.5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 720 -300 0 0 {name=C9 m=1 value=153f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 840 -300 0 0 {name=C10 m=1 value=150.9f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 960 -300 0 0 {name=C11 m=1 value=471.1f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1080 -300 0 0 {name=C12 m=1 value=705.4f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1200 -300 0 0 {name=C13 m=1 value=705.7f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1320 -300 0 0 {name=C14 m=1 value=138.4f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1440 -300 0 0 {name=C15 m=1 value=135.6f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1560 -300 0 0 {name=C16 m=1 value=132.7f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1680 -300 0 0 {name=C17 m=1 value=571f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1800 -300 0 0 {name=C18 m=1 value=555.9f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 0 -330 0 1 {name=l19 sig_type=std_logic lab=tail1f}
 C {devices/lab_pin.sym} 120 -330 0 1 {name=l20 sig_type=std_logic lab=tail2f}
 C {devices/lab_pin.sym} 240 -330 0 1 {name=l21 sig_type=std_logic lab=tail1t0}
@@ -827,6 +833,8 @@ C {devices/lab_pin.sym} 1200 -330 0 1 {name=l29 sig_type=std_logic lab=drain2}
 C {devices/lab_pin.sym} 1320 -330 0 1 {name=l30 sig_type=std_logic lab=mirror1}
 C {devices/lab_pin.sym} 1440 -330 0 1 {name=l31 sig_type=std_logic lab=mirror2}
 C {devices/lab_pin.sym} 1560 -330 0 1 {name=l32 sig_type=std_logic lab=copy}
+C {devices/lab_pin.sym} 1680 -330 0 1 {name=l38 sig_type=std_logic lab=damp1}
+C {devices/lab_pin.sym} 1800 -330 0 1 {name=l39 sig_type=std_logic lab=damp2}
 N 0 -270 0 -240 {lab=vss}
 N 120 -270 120 -240 {lab=vss}
 N 240 -270 240 -240 {lab=vss}
@@ -841,5 +849,7 @@ N 1200 -270 1200 -240 {lab=vss}
 N 1320 -270 1320 -240 {lab=vss}
 N 1440 -270 1440 -240 {lab=vss}
 N 1560 -270 1560 -240 {lab=vss}
-N -80 -240 1560 -240 {lab=vss}
+N 1680 -270 1680 -240 {lab=vss}
+N 1800 -270 1800 -240 {lab=vss}
+N -80 -240 1800 -240 {lab=vss}
 C {devices/lab_pin.sym} -80 -240 0 0 {name=l33 sig_type=std_logic lab=vss}

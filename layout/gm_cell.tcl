@@ -203,12 +203,13 @@ set xres 77.1
 set ytrack 0.6
 set yres2 [expr {$ytrack + 2 * $pitch + 0.6}]
 set yres1 [expr {$yres2 + 2.0}]
+set reslength 12
 set rescell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
-    w 0.35 l 148 nx 1 guard 0]
+    w 0.35 l $reslength nx 1 guard 0]
 place $rescell $xres $yres2 90
 place $rescell $xres $yres1 90
 foreach {side net} {1 damp2 -1 mirror2} {
-    set xt [expr {$xres + $side * 75.0}]
+    set xt [expr {$xres + $side * ($reslength / 2.0 + 1.0)}]
     stub metal1 $xt $yres2 [expr {$ytrack - 0.23}]
     via1 $xt $ytrack
     track $net $ytrack $xt
@@ -216,7 +217,7 @@ foreach {side net} {1 damp2 -1 mirror2} {
 }
 set ytrack [expr {$yres1 + 1.0}]
 foreach {side net} {-1 mirror1 1 damp1} {
-    set xt [expr {$xres + $side * 75.0}]
+    set xt [expr {$xres + $side * ($reslength / 2.0 + 1.0)}]
     stub metal1 $xt $yres1 [expr {$ytrack + 0.23}]
     via1 $xt $ytrack
     track $net $ytrack $xt
@@ -243,7 +244,11 @@ foreach group $groups {
     if {$position % 2} {lappend row $two $one} else {lappend row $one $two}
     incr position
 }
-lappend row [list n 13.5 2 mirror1 vbn vss] [list n 13.5 2 mirror2 vbn vss] $tail_n
+set sinkunits 3
+for {set i 0} {$i < $sinkunits} {incr i} {
+    lappend row [list n 13.5 2 mirror1 vbn vss] [list n 13.5 2 mirror2 vbn vss]
+}
+lappend row $tail_n
 set y [mos_row 0.0 $y $row]
 
 # CMFB pairs in common centroid, followers, sinks and copy mirrors
@@ -307,7 +312,8 @@ rect nwell 0.0 $ywell [expr {$xwell + 3.0}] [expr {$y - 1.0}]
 set y [expr {$y + 1.0}]
 
 # MIMs over their own channel: both plates come down on metal4
-set mims {{25 drain1 damp1} {25 drain2 damp2} {16 c_refsum c_refgate} {15 c_xsum c_xgate}}
+set dampside 70
+set mims [list [list $dampside drain1 damp1] [list $dampside drain2 damp2] {16 c_refsum c_refgate} {15 c_xsum c_xgate}]
 set mimnets {}
 foreach mim $mims {lappend mimnets [lindex $mim 1] [lindex $mim 2]}
 set ytrack [expr {$y + 0.6}]

@@ -13,13 +13,8 @@ from leeward.measure import MeasureError
 # The CMFB is a cell of its own in the schematic. In the extracted gm_cell it is flat, and its
 # sense gates are the gm_cell devices whose gates sit on the cell's outputs.
 SENSE_SITES = {"schematic": ("cmfb", ("xp", "xn")), "extracted": ("gm_cell", ("outp", "outn"))}
-SENSE_CELL, SENSE_PORTS = SENSE_SITES["schematic"]
 GATE_NETS = ("stab_gate_p", "stab_gate_n")
 PROBES = (("vstabp", "istabp"), ("vstabn", "istabn"))
-
-TRANSCONDUCTOR_CELL = "eltp"
-MIDPOINT_NET = "mid"
-FLAT_MIDPOINT_NET = "xeltp_mid"
 
 SWEEP = "dec 40 1 1g"
 EXTREME_CODES = (0, 7)
@@ -330,29 +325,133 @@ def loops_of(deck, cells, site=SENSE_SITES["schematic"]):
     return loops
 
 
-def midpoint_of(deck, cells):
-    """Path, midpoint net and input nets of the ELTP whose inputs are the core's own input pins.
+# inner loops
 
-    That ELTP sits in gm_cell, as a cell of its own in the schematic or flat in the extracted
-    gm_cell, where its midpoint is the net xeltp_mid.
-    """
+# Every transconductor of the core is copied into a deck of its own with its outputs held at the
+# common mode, so the sense sources read its Gm. Its mirror loop shows on both outputs and its
+# midpoint loop on the midpoint, which is mid in eltp, xeltp.mid in the schematic gm_cell and
+# xeltp_mid where the cell is extracted flat.
+TRANSCONDUCTORS = {"gm_cell": 2, "eltp": 2}
+MIDPOINT = re.compile(r"^(\S+_)?mid$")
+SHARED_PORTS = ("vbn", "vbt0", "vbt1", "vbt2", "vdd")
+INNER_SWEEP = "dec 40 1k 20meg"
+
+
+def transconductors(deck, cells):
+    """Path, cell and port nets of every gm_cell and plain eltp in the core, by path."""
     dut, nets = device_under_test(deck, cells)
-    for cell, net in ((TRANSCONDUCTOR_CELL, MIDPOINT_NET), ("gm_cell", FLAT_MIDPOINT_NET)):
-        if cell not in cells:
-            continue
-        found = [(path, ports) for path, ports in instances_of(cells, "leeward_core", dut, nets, cell)
-                 if ports["inp"] == nets["inp"] and ports["inn"] == nets["inn"]]
-        if not found:
-            continue
-        if len(found) != 1:
-            raise BenchError("%d copies of %s take the input pins, one expected" % (len(found), cell))
-        path, ports = found[0]
-        if not any(net in split_card(card)[1] for card in cells[cell][1]):
-            if cell == TRANSCONDUCTOR_CELL:
-                raise BenchError("%s has no net %s" % (cell, net))
-            continue
-        return path, net, ports["inp"], ports["inn"]
-    raise BenchError("no ELTP takes the input pins")
+    found = []
+    for cell in TRANSCONDUCTORS:
+        if cell in cells:
+            found += [(path, cell, ports) for path, ports in instances_of(cells, "leeward_core", dut, nets, cell)]
+
+    # the eltp inside a schematic gm_cell belongs to that gm_cell
+    outer = [path + "." for path, cell, _ in found if cell == "gm_cell"]
+    found = [item for item in found if not any(item[0].startswith(prefix) for prefix in outer)]
+    for cell, count in TRANSCONDUCTORS.items():
+        seen = sum(1 for item in found if item[1] == cell)
+        if seen != count:
+            raise BenchError("the core holds %d copies of %s, %d expected" % (seen, cell, count))
+    return sorted(found)
+
+
+def _midpoints(cells, cell):
+    ports, cards = cells[cell]
+    found = set()
+    for card in cards:
+        name, nodes, model = split_card(card)
+        if model in cells:
+            found.update("%s.%s" % (name, net) for net in _midpoints(cells, model))
+        else:
+            found.update(node for node in nodes if MIDPOINT.match(node) and node not in ports)
+    return found
+
+
+def midpoint_net(cells, cell):
+    """The one midpoint net below an instance of a transconductor cell, as ngspice names it."""
+    found = sorted(_midpoints(cells, cell))
+    if len(found) != 1:
+        raise BenchError("%s has %d midpoint nets (%s), one expected" % (cell, len(found), ", ".join(found)))
+    return found[0]
+
+
+def standalone_net(port, ports, index):
+    """Net of the inner-loop deck that takes one port of the index-th transconductor."""
+    if port in ("inp", "inn"):
+        return port
+    if port in ("outp", "outn"):
+        return "inner%d%s" % (index, port[-1])
+    if port == "vss":
+        return "0"
+    if port in SHARED_PORTS:
+        return port
+    # a reference port follows the input it is tied to in the core, or sits at the common mode
+    for side in ("inp", "inn"):
+        if ports[port] == ports[side]:
+            return side
+    return "cm"
+
+
+def inner_deck(template, found, cells):
+    """The inner-loop deck with the transconductors, their sense sources and the two AC runs."""
+    devices, currents, midpoints = [], [], []
+    for index, (_, cell, ports) in enumerate(found, 1):
+        nodes = [standalone_net(port, ports, index) for port in cells[cell][0]]
+        devices.append("xinner%d %s %s" % (index, " ".join(nodes), cell))
+        for side in "pn":
+            devices.append("vinner%d%s inner%d%s ocm 0" % (index, side, index, side))
+            currents.append("i(vinner%d%s)" % (index, side))
+        midpoints.append("v(xinner%d.%s)" % (index, midpoint_net(cells, cell)))
+    control = ["alter @vsp[acmag] = 0.5", "alter @vsn[acmag] = 0.5", "alter @vsn[acphase] = 180",
+               "ac %s" % INNER_SWEEP, "wrdata inner_gm.txt v(inp) v(inn) %s" % " ".join(currents),
+               "alter @vsp[acmag] = 0", "alter @vsn[acmag] = 0", "alter @vcm[acmag] = 1",
+               "ac %s" % INNER_SWEEP, "wrdata inner_mid.txt v(inp) v(inn) %s" % " ".join(midpoints)]
+    body = template.rstrip()
+    if not body.lower().endswith(".end"):
+        raise BenchError("inner-loop deck does not end with .end")
+    return with_control(body[:-4].rstrip() + "\n\n" + "\n".join(devices) + "\n.end\n", control)
+
+
+def inner_responses(run, found, code):
+    """Each transconductor's Gm on both outputs and its midpoint against the input common mode."""
+    count = len(found)
+    frequency, gm = complex_columns(run, "inner_gm.txt", 2 + 2 * count)
+    check, mid = complex_columns(run, "inner_mid.txt", 2 + count)
+    if not np.array_equal(check, frequency):
+        raise MeasureError("the two inner-loop runs have different frequency axes")
+    differential = gm[0] - gm[1]
+    common = (mid[0] + mid[1]) / 2
+    responses = {}
+    for index, (path, _, _) in enumerate(found):
+        responses[(path, "mirror loop on outp", code)] = (frequency, gm[2 + 2 * index] / differential)
+        responses[(path, "mirror loop on outn", code)] = (frequency, gm[3 + 2 * index] / differential)
+        responses[(path, "midpoint loop", code)] = (frequency, mid[2 + index] / common)
+    return responses
+
+
+def worst_peaking(responses):
+    """Largest peaking over named responses (name to frequency and response), its name and where."""
+    if not responses:
+        raise MeasureError("no response was measured")
+    figures = {name: measure.peaking_db(frequency, response) for name, (frequency, response) in responses.items()}
+    name = max(figures, key=lambda key: figures[key])
+    frequency, response = responses[name]
+    return figures[name], name, float(frequency[np.argmax(np.abs(response))])
+
+
+def inner_loops(header, netlist, folder, codes, core, cells):
+    """Worst peaking of the inner loops over the core's transconductors at the given codes."""
+    found = transconductors(core, cells)
+    responses = {}
+    for code in codes:
+        deck = inner_deck(bench.compose("stab_inner.sp", code, header, netlist), found, cells)
+        run = bench.simulate(deck, folder, "inner_code%d" % code)
+        responses.update(inner_responses(run, found, code))
+    for (path, loop, code), (frequency, response) in sorted(responses.items()):
+        print("%s, %s, code %d: peaking %.3f dB" % (path, loop, code, measure.peaking_db(frequency, response)))
+    value, (path, loop, code), at = worst_peaking(responses)
+    print("worst inner loop: %s, %s, code %d, at %.3f MHz" % (path, loop, code, at / 1e6))
+    print("inner_peaking_db = %.6g" % value)
 
 
 def stab(header, netlist, folder):
@@ -388,15 +487,7 @@ def stab(header, netlist, folder):
     print("worst case %s" % worst)
     print("ugf_mhz = %.6g" % (crossings[worst] / 1e6))
 
-    # The midpoint follows the input common mode, so the common mode at the ELTP's gates drives
-    # it. A peak in that ratio is the midpoint loop ringing.
-    path, net, inp, inn = midpoint_of(template, cells)
-    control = ["alter @vcm[acmag] = 1", "ac %s" % SWEEP,
-               "wrdata midpoint.txt v(%s.%s) v(%s) v(%s)" % (path, net, inp, inn)]
-    run = bench.simulate(with_control(template, control), folder, "stab_midpoint")
-    frequency, (midpoint, positive, negative) = complex_columns(run, "midpoint.txt", 3)
-    print("midpoint of %s against its input common mode, code %d" % (path, best))
-    print("mid_peaking_db = %.6g" % measure.peaking_db(frequency, midpoint / ((positive + negative) / 2)))
+    inner_loops(header, netlist, folder, codes, template, cells)
 
 
 def main(argv):

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -230,7 +231,11 @@ def test_loops_found_from_node_nets_in_either_order():
         text = SENSE + CORE.replace("FIRST", first).replace("SECOND", second) + TOP
         cells = stab.subcircuits(text)
         assert stab.loops_of(text, cells) == [(1, "xdut.xint1.xga.xcmfb"), (2, "xdut.xint2.xga.xcmfb")]
-        assert stab.midpoint_of(text, cells) == ("xdut.xint1.xga.xeltp", "mid", "inp", "inn")
+        assert [(path, cell) for path, cell, _ in stab.transconductors(text, cells)] == [
+            ("xdut.xint1.xga", "gm_cell"), ("xdut.xint1.xgb", "eltp"),
+            ("xdut.xint2.xga", "gm_cell"), ("xdut.xint2.xgb", "eltp")]
+        assert stab.midpoint_net(cells, "gm_cell") == "xeltp.mid"
+        assert stab.midpoint_net(cells, "eltp") == "mid"
 
 
 FLAT = """.subckt gm_cell inp inn outp outn refp refn vbn vdd vss
@@ -261,7 +266,7 @@ def test_extracted_gm_cell_is_broken_at_its_output_gates():
     assert cards["x0"][1] == "xeltp_mid"
 
     assert stab.loops_of(text, cells, site) == [(1, "xdut.xint1.xga"), (2, "xdut.xint2.xga")]
-    assert stab.midpoint_of(text, cells) == ("xdut.xint1.xga", "xeltp_mid", "inp", "inn")
+    assert stab.midpoint_net(cells, "gm_cell") == "xeltp_mid"
 
 
 def test_gm_cell_with_neither_cmfb_nor_devices_fails():
@@ -384,3 +389,119 @@ def test_loop_gain_of_known_loop(tmp_path):
     assert abs(expected[0]) > 3
     assert np.allclose(gain, expected, rtol=1e-6)
     assert measure.phase_margin(frequency, gain)[0] == pytest.approx(measure.phase_margin(frequency, expected)[0], abs=0.01)
+
+
+# inner loops
+
+def resonance(f, f0, q):
+    s = 1j * f / f0
+    return 1 / (1 + s / q + s * s)
+
+
+def test_peaking_of_known_resonance():
+    f = np.logspace(3, 7.3, 4001)
+    # Q = 2: 20 log10(Q / sqrt(1 - 1/(4 Q^2))) = 6.30 dB at f0 sqrt(1 - 1/(2 Q^2))
+    value, name, at = stab.worst_peaking({"ring": (f, resonance(f, 5e6, 2.0))})
+    assert value == pytest.approx(6.301, abs=0.01)
+    assert name == "ring"
+    assert at == pytest.approx(5e6 * math.sqrt(7 / 8), rel=0.005)
+
+
+def test_worst_peaking_in_both_orders():
+    f = np.logspace(3, 7.3, 4001)
+    flat = (f, resonance(f, 5e6, 0.5))
+    ringing = (f, 3e-5 * resonance(f, 6e6, 1.2))
+    for responses in ({"outp": flat, "outn": ringing}, {"outn": ringing, "outp": flat}):
+        value, name, at = stab.worst_peaking(responses)
+        assert name == "outn"
+        assert value == pytest.approx(20 * math.log10(1.2 / math.sqrt(1 - 1 / (4 * 1.2 ** 2))), abs=0.01)
+        assert at == pytest.approx(6e6 * math.sqrt(1 - 1 / (2 * 1.2 ** 2)), rel=0.01)
+
+
+def test_worst_peaking_of_nothing_or_non_finite_fails():
+    f = np.logspace(3, 7.3, 401)
+    response = resonance(f, 5e6, 2.0)
+    with pytest.raises(MeasureError):
+        stab.worst_peaking({})
+    response[200] = np.nan
+    with pytest.raises(MeasureError):
+        stab.worst_peaking({"outp": (f, resonance(f, 5e6, 0.5)), "outn": (f, response)})
+
+
+FLAT_CELLS = Path(__file__).parent / "cases" / "inner_flat.spice"
+
+
+def test_inner_deck_on_flat_cells():
+    text = FLAT_CELLS.read_text()
+    cells = stab.subcircuits(text)
+    found = stab.transconductors(text, cells)
+    assert [(path, cell) for path, cell, _ in found] == [
+        ("xdut.xint1.xga", "gm_cell"), ("xdut.xint1.xgb", "eltp"),
+        ("xdut.xint2.xga", "gm_cell"), ("xdut.xint2.xgb", "eltp")]
+    assert stab.midpoint_net(cells, "gm_cell") == "xeltp_mid"
+    assert stab.midpoint_net(cells, "eltp") == "mid"
+
+    deck = stab.inner_deck("title\n.param code=3\n.end\n", found, cells)
+    lines = deck.splitlines()
+    # node 1's gm_cell takes its reference on its own inputs, node 2's on the quiet common mode
+    assert "xinner1 inp inn inner1p inner1n inp inn vbn vbt0 vbt1 vbt2 vdd 0 gm_cell" in lines
+    assert "xinner3 inp inn inner3p inner3n cm cm vbn vbt0 vbt1 vbt2 vdd 0 gm_cell" in lines
+    assert "xinner2 inp inn inner2p inner2n vbn vbt0 vbt1 vbt2 vdd 0 eltp" in lines
+    assert "vinner4n inner4n ocm 0" in lines
+    mid = [line for line in lines if line.startswith("wrdata inner_mid.txt")]
+    assert mid == ["wrdata inner_mid.txt v(inp) v(inn) v(xinner1.xeltp_mid) v(xinner2.mid) "
+                   "v(xinner3.xeltp_mid) v(xinner4.mid)"]
+    assert deck.rstrip().endswith(".end")
+
+
+def test_inner_lookup_without_midpoint_or_with_a_lost_copy_fails():
+    text = FLAT_CELLS.read_text()
+    with pytest.raises(BenchError):
+        stab.midpoint_net(stab.subcircuits(text.replace("xeltp_mid", "xeltp_node")), "gm_cell")
+    with pytest.raises(BenchError):
+        stab.midpoint_net(stab.subcircuits(text.replace(
+            "X3 outp inn tail2f", "X3 outp x1_mid tail2f")), "eltp")
+    lost = text.replace("xgb bp bn xn xp vbn vbt0 vbt1 vbt2 vdd vss eltp", "xgb bp bn xn xp vbn vbt0 vbt1 vbt2 vdd vss other")
+    with pytest.raises(BenchError):
+        stab.transconductors(lost, stab.subcircuits(lost))
+
+
+def write_inner_runs(folder, frequency, inputs, currents, common, midpoints):
+    for name, vectors in (("inner_gm.txt", inputs + currents), ("inner_mid.txt", common + midpoints)):
+        columns = []
+        for vector in vectors:
+            columns += [frequency, vector.real, vector.imag]
+        np.savetxt(folder / name, np.column_stack(columns))
+
+
+def test_inner_responses_divide_by_the_input(tmp_path):
+    frequency = np.logspace(3, 7.3, 201)
+    found = [("xdut.xint1.xga", "gm_cell", {}), ("xdut.xint1.xgb", "eltp", {})]
+    drive = 0.5 * resonance(frequency, 30e6, 0.7)
+    gm = 20e-6 * resonance(frequency, 6e6, 2.0)
+    inputs = [drive, -drive]
+    currents = [gm * 2 * drive, -gm * 2 * drive, 0.9 * gm * 2 * drive, -gm * 2 * drive]
+    common = 0.8 * resonance(frequency, 20e6, 0.7)
+    midpoints = [common, common * resonance(frequency, 2e6, 1.5)]
+    write_inner_runs(tmp_path, frequency, inputs, currents, [common, common], midpoints)
+    responses = stab.inner_responses(tmp_path, found, 7)
+    assert np.allclose(responses[("xdut.xint1.xga", "mirror loop on outp", 7)][1], gm)
+    assert np.allclose(responses[("xdut.xint1.xgb", "mirror loop on outp", 7)][1], 0.9 * gm)
+    assert np.allclose(responses[("xdut.xint1.xga", "midpoint loop", 7)][1], 1)
+    assert np.allclose(responses[("xdut.xint1.xgb", "midpoint loop", 7)][1], resonance(frequency, 2e6, 1.5))
+    value, name, _ = stab.worst_peaking(responses)
+    assert name[1].startswith("mirror loop") and value == pytest.approx(6.301, abs=0.02)
+
+
+def test_inner_responses_of_garbled_or_missing_run_fail(tmp_path):
+    frequency = np.logspace(3, 7.3, 201)
+    found = [("xdut.xint1.xga", "gm_cell", {})]
+    drive = np.full(frequency.shape, 0.5, dtype=complex)
+    write_inner_runs(tmp_path, frequency, [drive, -drive], [drive * 1e-5, -drive * 1e-5], [drive, drive], [drive])
+    text = (tmp_path / "inner_gm.txt").read_text().splitlines()
+    (tmp_path / "inner_gm.txt").write_text("\n".join(text[:50] + [text[50][:40]] + text[51:]))
+    with pytest.raises(MeasureError):
+        stab.inner_responses(tmp_path, found, 0)
+    (tmp_path / "inner_mid.txt").unlink()
+    with pytest.raises((BenchError, MeasureError)):
+        stab.inner_responses(tmp_path, found, 0)
