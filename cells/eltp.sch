@@ -802,7 +802,9 @@ its excess phase under 2 deg at ss_hot} 2200 -1300 0 0 0.2 0.2 {layer=4}
 
 T {wire loads from gm_cell's extraction} 0 -400 0 0 0.3 0.3 {}
 T {Each load is the net's total extracted capacitance in the drawn gm_cell, coupling
-included, so the mirror and midpoint loops are designed with what the layout puts there} 0 -460 0 0 0.2 0.2 {layer=4}
+included, so the mirror and midpoint loops see what the layout puts there. The
+damping nets leave out the 0.43 pF between the two plates of their own MIM,
+which lies across the 10 pF MIM and not from either plate to ground} 0 -460 0 0 0.2 0.2 {layer=4}
 C {devices/capa.sym} 0 -300 0 0 {name=C3 m=1 value=230.6f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/capa.sym} 120 -300 0 0 {name=C4 m=1 value=236.1f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/capa.sym} 240 -300 0 0 {name=C5 m=1 value=87.6f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
@@ -812,13 +814,13 @@ C {devices/capa.sym} 600 -300 0 0 {name=C8 m=1 value=131.5f footprint=1206 devic
 C {devices/capa.sym} 720 -300 0 0 {name=C9 m=1 value=153f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/capa.sym} 840 -300 0 0 {name=C10 m=1 value=150.9f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/capa.sym} 960 -300 0 0 {name=C11 m=1 value=471.1f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 1080 -300 0 0 {name=C12 m=1 value=705.4f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 1200 -300 0 0 {name=C13 m=1 value=705.7f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1080 -300 0 0 {name=C12 m=1 value=272.8f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1200 -300 0 0 {name=C13 m=1 value=278.4f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/capa.sym} 1320 -300 0 0 {name=C14 m=1 value=138.4f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/capa.sym} 1440 -300 0 0 {name=C15 m=1 value=135.6f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/capa.sym} 1560 -300 0 0 {name=C16 m=1 value=132.7f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 1680 -300 0 0 {name=C17 m=1 value=571f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 1800 -300 0 0 {name=C18 m=1 value=555.9f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1680 -300 0 0 {name=C17 m=1 value=138.4f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1800 -300 0 0 {name=C18 m=1 value=128.7f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 0 -330 0 1 {name=l19 sig_type=std_logic lab=tail1f}
 C {devices/lab_pin.sym} 120 -330 0 1 {name=l20 sig_type=std_logic lab=tail2f}
 C {devices/lab_pin.sym} 240 -330 0 1 {name=l21 sig_type=std_logic lab=tail1t0}
