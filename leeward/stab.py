@@ -1,4 +1,5 @@
-"""Command bench stab: common-mode loop gain of each CMFB, broken in place at its sense gates."""
+"""Command bench stab: common-mode loop gain of each CMFB, broken in place at its sense gates, and Gm
+peaking of every transconductor's inner loops."""
 
 import re
 import shlex
@@ -352,7 +353,7 @@ def transconductors(deck, cells):
         seen = sum(1 for item in found if item[1] == cell)
         if seen != count:
             raise BenchError("the core holds %d copies of %s, %d expected" % (seen, cell, count))
-    return sorted(found)
+    return sorted(found, key=lambda item: item[0])
 
 
 def _midpoints(cells, cell):
