@@ -660,7 +660,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} -100 -1150 0 0 {name=M23[2:0]
+C {sky130_fd_pr/nfet3_01v8.sym} -100 -1150 0 0 {name=M23[5:0]
 L=2
 W=13.5
 body=vss
@@ -683,7 +683,7 @@ N -80 -1120 -80 -1090 {lab=vss}
 C {devices/lab_pin.sym} -160 -1150 0 0 {name=l15 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} -80 -1090 0 0 {name=l16 sig_type=std_logic lab=vss}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1340 0 0 {name=C1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1340 0 0 {name=C1 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 -1270 0 0 {name=R1
 L=12
 model=res_high_po_0p35
@@ -711,7 +711,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet3_01v8.sym} 900 -1150 0 0 {name=M24[2:0]
+C {sky130_fd_pr/nfet3_01v8.sym} 900 -1150 0 0 {name=M24[5:0]
 L=2
 W=13.5
 body=vss
@@ -735,11 +735,13 @@ C {devices/lab_pin.sym} 840 -1150 0 0 {name=l17 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 920 -1090 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {M21, M22: lvt 2/1 followers hold each mirror gate about 0.6 V
 below its drain, so M1 and M2 keep their drains near 1.1 V.
-M23, M24: three tail units on vbn each, 2.7 uA at every code.
-With one unit the follower's pole sat near 3 MHz, under the
-loop's crossing once the drains carried their extracted load} 340 -1215 0 0 0.2 0.2 {layer=4}
+M23, M24: six tail units on vbn each, 5.4 uA at every code.
+With one unit the follower's pole sat near 3 MHz, under the loop's
+crossing once the drains carried their extracted load. The sink also
+slews the damping MIM at wake-up: three units left node 2 settling
+in 3.0 us at ss_cold, six units in 1.6 us} 340 -1215 0 0 0.2 0.2 {layer=4}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 -1340 0 0 {name=C2 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 -1340 0 0 {name=C2 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1180 -1270 0 0 {name=R2
 L=12
 model=res_high_po_0p35
@@ -750,12 +752,12 @@ N 1180 -1310 1180 -1300 {lab=damp2}
 C {devices/lab_wire.sym} 1180 -1310 0 0 {name=l37 sig_type=std_logic lab=damp2}
 N 1160 -1270 1140 -1270 {lab=vss}
 C {devices/lab_pin.sym} 1140 -1270 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {C1, C2 70 x 70 (about 10 pF) in series with R1, R2 (res_high_po
+T {C1, C2 60 x 60 (about 7 pF) in series with R1, R2 (res_high_po
 0.35 x 12, about 12 kOhm) carry each mirror drain onto its gate past the
-follower above 1.5 MHz, so the drain's 0.7 pF of wiring and plate edge
-sees one dominant pole. Without them the follower loops ring and break
-into a relaxation oscillation. A 60 x 60 MIM left 0.83 dB of peaking at
-ff_hot, and a resistor of 8 or 16 um changed it by under 0.05 dB} 1380 -1300 0 0 0.2 0.2 {layer=4}
+follower above 2 MHz, so the drain's 0.3 pF of wiring sees one dominant
+pole. Without them the follower loops ring and break into a relaxation
+oscillation. A 50 x 50 MIM left 1.0 dB of Gm peaking at ff_hot, and a
+resistor of 8 or 20 um instead of 12 um gave 0.1 dB more} 1380 -1300 0 0 0.2 0.2 {layer=4}
 
 T {copy of the M1 branch into outn} 2200 -1200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2340 -1020 0 1 {name=M19
@@ -805,22 +807,22 @@ T {Each load is the net's total extracted capacitance in the drawn gm_cell, coup
 included, so the mirror and midpoint loops see what the layout puts there. The
 damping nets leave out the 0.43 pF between the two plates of their own MIM,
 which lies across the 10 pF MIM and not from either plate to ground} 0 -460 0 0 0.2 0.2 {layer=4}
-C {devices/capa.sym} 0 -300 0 0 {name=C3 m=1 value=230.6f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 120 -300 0 0 {name=C4 m=1 value=236.1f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 240 -300 0 0 {name=C5 m=1 value=87.6f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 360 -300 0 0 {name=C6 m=1 value=95.2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 480 -300 0 0 {name=C7 m=1 value=128.5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 600 -300 0 0 {name=C8 m=1 value=131.5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 720 -300 0 0 {name=C9 m=1 value=153f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 840 -300 0 0 {name=C10 m=1 value=150.9f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 960 -300 0 0 {name=C11 m=1 value=471.1f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 1080 -300 0 0 {name=C12 m=1 value=272.8f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 1200 -300 0 0 {name=C13 m=1 value=278.4f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 1320 -300 0 0 {name=C14 m=1 value=138.4f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 1440 -300 0 0 {name=C15 m=1 value=135.6f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 1560 -300 0 0 {name=C16 m=1 value=132.7f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 1680 -300 0 0 {name=C17 m=1 value=138.4f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/capa.sym} 1800 -300 0 0 {name=C18 m=1 value=128.7f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 0 -300 0 0 {name=C3 m=1 value=246.7f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 120 -300 0 0 {name=C4 m=1 value=252.8f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 240 -300 0 0 {name=C5 m=1 value=96.2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 360 -300 0 0 {name=C6 m=1 value=103.8f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 480 -300 0 0 {name=C7 m=1 value=138.8f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 600 -300 0 0 {name=C8 m=1 value=141.8f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 720 -300 0 0 {name=C9 m=1 value=163.3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 840 -300 0 0 {name=C10 m=1 value=161.3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 960 -300 0 0 {name=C11 m=1 value=498.4f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1080 -300 0 0 {name=C12 m=1 value=292.5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1200 -300 0 0 {name=C13 m=1 value=300.1f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1320 -300 0 0 {name=C14 m=1 value=159.1f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1440 -300 0 0 {name=C15 m=1 value=156f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1560 -300 0 0 {name=C16 m=1 value=142.6f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1680 -300 0 0 {name=C17 m=1 value=125.3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/capa.sym} 1800 -300 0 0 {name=C18 m=1 value=116.2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 0 -330 0 1 {name=l19 sig_type=std_logic lab=tail1f}
 C {devices/lab_pin.sym} 120 -330 0 1 {name=l20 sig_type=std_logic lab=tail2f}
 C {devices/lab_pin.sym} 240 -330 0 1 {name=l21 sig_type=std_logic lab=tail1t0}

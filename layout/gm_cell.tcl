@@ -244,7 +244,7 @@ foreach group $groups {
     if {$position % 2} {lappend row $two $one} else {lappend row $one $two}
     incr position
 }
-set sinkunits 3
+set sinkunits 6
 for {set i 0} {$i < $sinkunits} {incr i} {
     lappend row [list n 13.5 2 mirror1 vbn vss] [list n 13.5 2 mirror2 vbn vss]
 }
@@ -312,7 +312,7 @@ rect nwell 0.0 $ywell [expr {$xwell + 3.0}] [expr {$y - 1.0}]
 set y [expr {$y + 1.0}]
 
 # MIMs over their own channel: both plates come down on metal4
-set dampside 70
+set dampside 60
 set mims [list [list $dampside drain1 damp1] [list $dampside drain2 damp2] {16 c_refsum c_refgate} {15 c_xsum c_xgate}]
 set mimnets {}
 foreach mim $mims {lappend mimnets [lindex $mim 1] [lindex $mim 2]}
