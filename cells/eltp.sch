@@ -757,7 +757,7 @@ T {C1, C2 60 x 60 (about 7 pF) in series with R1, R2 (res_high_po
 follower above 2 MHz, so the drain's 0.3 pF of wiring sees one dominant
 pole. Without them the follower loops ring and break into a relaxation
 oscillation. A 50 x 50 MIM left 1.0 dB of Gm peaking at ff_hot, and a
-resistor of 8 or 20 um instead of 12 um gave 0.1 dB more} 1380 -1300 0 0 0.2 0.2 {layer=4}
+resistor of 8 or 20 um instead of 12 um raised the worst corner by 0.1 dB} 1380 -1300 0 0 0.2 0.2 {layer=4}
 
 T {copy of the M1 branch into outn} 2200 -1200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2340 -1020 0 1 {name=M19
