@@ -3,9 +3,9 @@
 
 # Follower sinks and damping network, as sized in the eltp schematic: W 13.5 L 2 units in each
 # of M23 and M24, the length of R1 and R2 (um) and the side of C1 and C2 (um)
-set sink_units 1
-set damp_length 148
-set damp_mim 25
+set sink_units 6
+set damp_length 12
+set damp_mim 60
 
 drc off
 units internal
