@@ -203,7 +203,7 @@ now runs just under each row's diffusion.
 
 **Wire loads and LVS.** LVS refuses the estimated wire-load capacitors. They carry
 ``lvs_ignore=open`` in eltp.sch and cmfb.sch, and gm_cell is netlisted a second time with
-``lvs_ignore`` set for LVS. The bare ELTPs that stay schematic keep their loads.
+``lvs_ignore`` set for LVS, and eltp the same way now that it is drawn.
 
 **Probes in a flat cell.** The ``gm_cell`` bench reads device operating points inside the ELTP
 and CMFB by name, which the flat extracted gm_cell does not have. It now places the schematic
@@ -218,6 +218,24 @@ and line switches from kit devices.
 **A script error left the old GDS.** Magic exits 0 after an error in its script and leaves the
 last GDS in place, so a layout fault that broke the script was simulated on the unchanged cell.
 The Makefile now removes the GDS first and fails on an error in Magic's log.
+
+**Probes once eltp was drawn.** With the plain eltp drawn, signoff handed every bench the
+extracted eltp, and the ``gm_cell`` bench failed on 736 device names that the flat netlist does
+not have. That bench is now a command bench that includes the schematics of eltp, cmfb and bias
+itself (with eltp's wire loads from the extraction), so its margin rows are schematic figures by
+design, as the README says.
+
+**Reference tracks next to outn.** After the first redraw, with the CMFB gate channel already in
+the order refn, vss, outp, outn, vss, refp, refp and refn still coupled about 13 fF to outn. The
+cause was the right-edge metal3 columns, where the reference columns stood next to outn's. The
+port columns are now ordered with the supplies between the references and the outputs, and every
+reference-to-output coupling in the extraction is below 0.6 fF (up to 26.7 fF in the release).
+
+**A fault that leans on the build.** The planted short-M2 fault changes the plain eltp's drawn
+fingers and its schematic together, so that eltp's LVS still matches and the model bench sees the
+offset. Its build remakes only eltp's netlists and the layouts. gm_cell's LVS netlist, which also
+contains eltp, is not remade in the patched copy, and that is what keeps gm_cell's LVS matching,
+because gm_cell's own drawn fingers are not changed.
 
 Precharge
 ---------
@@ -861,14 +879,93 @@ instead of 12 um. It gave 7.43 mV at tt (``signoff sim`` on a patched copy), whi
 THD moved by less than 0.1 dB and the extracted filter's by 0.06 dB. The faults check of the CI
 run caught it.
 
-Open observations
------------------
+Inner loops on the extracted cell
+---------------------------------
 
-**Stopband peak near 6.7 MHz.** The ``trim`` bench's AC response at the best code falls to a
-minimum of -50 to -62 dB near 4 to 5 MHz and then rises to a peak near 6.7 MHz: -42.7 dB at tt
-and -38.5 dB at ss_hot in the CI run (the datasheet's frequency response plot). No row covers
-that band, and the 2.5 MHz rejection row holds with 35.2 dB at worst. The cause has not been
-traced, and the response above 10 MHz was not simulated.
+**Mirror loop ringing with the drawn drains.** The release's extracted gm_cell peaked by 9.2 dB
+at 5.97 MHz at ss_hot (code 7), and the filter's response rose again above its notch. The AC
+response at each corner's best code, taken from the ``trim`` bench's records of a ``signoff
+run`` of the release at 40 points per decade, had these worst points above 3 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - worst above 3 MHz
+     - at
+   * - tt
+     - 3
+     - -41.5 dB
+     - 7.08 MHz
+   * - ss_cold
+     - 3
+     - -40.7 dB
+     - 7.50 MHz
+   * - ff_hot
+     - 3
+     - -41.4 dB
+     - 6.68 MHz
+   * - ss_hot
+     - 7
+     - -38.3 dB
+     - 6.68 MHz
+   * - ff_cold
+     - 0
+     - -45.0 dB
+     - 7.94 MHz
+
+The earlier notes gave the tt peak as -42.7 dB at 6.7 MHz, which was a point of the curve and not
+its peak. The cause was the layout. drain1 and drain2 carried 327 and 334 fF in the extraction,
+where the schematic had 5 fF estimates, and the follower that drives each mirror gate (one
+0.9 uA sink unit) put its pole near 3 MHz, under the loop's crossing once the drains carried that
+load. The schematic with 5 fF stayed within 1.8 dB, so the schematic never showed the problem.
+
+**Damping sized on the extracted cell.** Each follower now has six sink units (5.4 uA), and each
+mirror drain reaches its gate through a 60 x 60 um MIM (about 7 pF) in series with 12 um of
+res_high_po (about 12 kOhm), so the drain sees one dominant pole. The damping MIM and the follower
+were first tried at 70 um and three units, which held the peaking to 0.63 dB with the release's
+long routes. Node 2 then took 3.0 us to settle after bias_en at ss_cold, over the 2 us start-up
+row, because each sink has to slew its MIM at wake-up and 2.7 uA gives only 0.27 V/us. Six units
+with 60 um MIMs settle in 1.63 us there and keep the peaking at 0.63 dB, while a 50 um MIM gave
+about 1.0 dB. The resistor's length (8 to 16 um) moved the peaking by under 0.05 dB. These trials
+were ``signoff sim`` runs of the ``stab`` and ``start`` benches with the extracted gm_cell in the
+deck. Every candidate was also run through the 300 mVpp ``thd`` and ``gm_cell_hd3`` transients,
+and none showed the relaxation oscillation that a stronger follower without a MIM had shown in
+the first cut (the drains stayed at or above 1.04 V).
+
+The repair costs about 39 uA at tt (235 uA against the release's 197 uA, ``wake`` bench at tt),
+which is within the 300 uA row but leaves little of the 255 uA that the plan allows with the
+tuner. The heavier damping also slows the mirror loop. Gm on outp droops by up to 1.4 dB at
+2.5 MHz, the excess phase at 250 kHz rises to 4.6 deg at ss_hot (2.7 deg before), and fc at the
+best code moved up by about 2%. No row judges these, and fc at the best code is still within 5%
+of 250 kHz at every corner.
+
+**Wire loads from the extraction.** The schematic eltp's loads on its inner nets (tails, mid,
+drains, mirror gates, copy and damping nets) are now each net's total capacitance in the
+extraction of the redrawn gm_cell, coupling included. The MIM's own plate-to-plate coupling
+(about 0.31 pF) lies across the 7 pF MIM, not to ground, so the drain and damping nets leave it
+out. With it put to vss, a trial schematic gave 24.4 dB of supply rejection at 3.5 MHz instead of
+38.6 dB. The schematic gm_cell and the extracted one now peak within 0.1 dB of each other.
+
+**Shorter drain routes.** The redrawn cell puts the followers, their sinks and the copy mirror in
+a row under the PMOS mirror and gives drain1, drain2, mid and copy metal3 columns over the mirror
+instead of at the right edge. With the sizes above drain1 and drain2 carry about 111 fF each
+(326.7 and 334.1 fF in the release), and mid 354 fF (455 fF). Most of what is left lies in the
+four input-row channels, which the common-centroid input array needs.
+
+**Node 2's CMFB reference.** We keep node 2's CMFB reference on the input pins. Its
+feed-forward through the sense devices' Cgs cancels the main path near 4 MHz, which is worth about
+4 dB at 2.5 MHz, and above 10 MHz it sets the floor where the ``stopband`` row now finds its worst
+point. That point stays more than 6 dB clear of the 40 dB row at every corner, and the row shows it
+at every corner and code chosen, so the cancellation is judged rather than relied on. A reference
+that carries only the input common mode would need a design review and a settled filter node at
+the precharge release, for a gain that no row asks for.
+
+**Supply rejection.** The ``stopband`` bench also prints how much of a ripple on vdd reaches the
+differential output. With the release's cells it read 24.3 dB at 6.31 MHz at ss_hot. After the
+repair its worst point lies between 0.6 and 0.8 MHz, where the heavier damping slows the mirror
+loop. The datasheet gives the figures, and no row limits them.
 
 Rows not met
 ------------

@@ -309,3 +309,68 @@ slack 47 ns), short en pulses up to 100 ns at 15 phases, en dropped in 29 places
 clock edges, the synchroniser's metastability window (about one period to resolve), the core's
 reset recovery and removal (about 49 to 50 ns of slack), the isolation while vdd_sw decays, and
 the wake-up budget (7.11 us at the latest precharge release at 220 kHz).
+
+Review of the first release
+---------------------------
+
+The first release met every row at the five locked corners with gm_cell extracted. Its review
+reran CI on a clean clone, read the netlists, the layout script and the documents, and ran the
+release's own decks with changes at the locked corners and at extra conditions. The AC runs
+behind DR-22 and DR-23 split the response by superposition and removed one parasitic group at a
+time from the extracted netlist. The repairs below were sized on the extracted cells and were not
+reviewed again, because they change sizes and layout but not the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-21
+     - A trim code chosen at 27 C drifts by -20.6% to +21.2% in fc over temperature, because
+       the unit current is a fixed fraction of iref and G follows mobility.
+     - serious
+     - The background loop that tunes the corner frequency (tune mode), which the
+       specification names as later work. Not built in this revision.
+     - pending (``tuner`` in ``signoff/pending``)
+   * - DR-22
+     - The extracted gm_cell's mirror loop peaks by 9.2 dB at 5.96 MHz at ss_hot, because its
+       mirror drains carry about 330 fF against a 5 fF estimate. The stopband reads -38.5 dB
+       at 6.7 MHz there.
+     - serious
+     - DR22_FIX
+     - DR22_COVER
+   * - DR-23
+     - Node 2's CMFB reference feeds the input forward to the output. The path cancels the main
+       one near 4 MHz and sets a floor near -52 dB above 10 MHz.
+     - moderate
+     - DR23_FIX
+     - DR23_COVER
+   * - DR-24
+     - gm_cell's CMFB gate tracks run outp, refp, outn, refn, so the references couple unequally
+       to the outputs, and the PMOS mirror row is not in common centroid.
+     - moderate
+     - Gate tracks refn, vss, outp, outn, vss, refp, port columns with the supplies between the
+       references and the outputs, and the mirror devices split in halves about a common centre.
+       Reference-to-output coupling fell from up to 26.7 fF to under 0.6 fF in the extraction.
+     - DR24_COVER
+   * - DR-25
+     - func, noise, offset and start ran at mid code, so ff_cold's rejection (35.2 dB) was
+       taken at 378 kHz.
+     - moderate
+     - DR25_FIX
+     - DR25_COVER
+   * - DR-26
+     - The midpoint loop's peaking, the bias bench and the iref pin's power-down level were
+       printed or claimed but judged by no row.
+     - moderate
+     - DR26_FIX
+     - DR26_COVER
+   * - DR-27
+     - CI took 35 min and 3.2 CPU hours, 70% of it in the func and wake transients.
+     - moderate
+     - DR27_FIX
+     - DR27_COVER

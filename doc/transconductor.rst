@@ -19,7 +19,9 @@ M4's drain against a PMOS copy of M1's branch. outn takes a PMOS copy of M2's br
 NMOS copy of M1's branch (a PMOS copy into an NMOS diode, then an NMOS copy into outn). Each
 side then carries gm/2 times the differential input. The PMOS mirrors are low-voltage mirrors:
 an lvt source follower biased by a small sink from vbn holds each mirror gate about 0.5 V below
-its drain (M1's and M2's drains), with a MIM from drain to gate that damps the follower. The
+its drain (M1's and M2's drains). Each follower sinks six units of the tail current, and a
+7 pF MIM in series with 12 kOhm of res_high_po from drain to gate damps the loop that the
+follower closes, sized with the drains' extracted load (see the design notes). The
 CMFB on each integrator node is a differential-difference amplifier: two lvt pairs compare
 (xp+xn)/2 with (refp+refn)/2 (the input pins), and low-voltage PMOS mirrors and an NMOS mirror
 return 1/4 of the pair current as correction sources and sinks at xp and xn. The integrators and
@@ -227,7 +229,10 @@ carry the corner's own unit current, and sweeps all eight codes. It prints Gm pe
 the worst HD3 and the smallest input-stack margin over all eight codes, and the PMOS mirror's
 margin and lowest gate at code 7. The ``stab`` bench
 breaks each CMFB loop in place at the sense gates of its pairs and prints the smallest phase
-margin over both nodes, three load cases and codes 0, 7 and best. The ``start`` bench releases the
+margin over both nodes, three load cases and codes 0, 7 and best. It also copies each of the
+four transconductors of the core into a deck of its own with its outputs held, and prints the
+worst Gm peaking of the mirror loop (on outp and outn) and of the midpoint loop up to 20 MHz, at
+codes 0, 7 and best, against a row of at most 1 dB. The ``start`` bench releases the
 bias with the four integrator nodes at vss and at vdd, with ``pre`` high for 22 clock cycles as
 the sequencer holds it, and prints the time until vbn and every node's common mode are within 1%
 of their final values.
@@ -241,20 +246,26 @@ It holds the locked row of the gm_cell configuration (HD3 at most -40 dBc at eve
 Layout
 ------
 
-gm_cell is drawn by ``layout/gm_cell.tcl``, a Magic script that places the kit's own device
-cells and draws every wire itself. ``make layout`` runs it in batch and writes
-``build/layout/gm_cell.gds``.
+gm_cell and the plain eltp are drawn by ``layout/transconductor.tcl``, a Magic script that places
+the kit's own device cells and draws every wire itself. One procedure draws both cells from the
+same rows, and gm_cell adds the CMFB row. ``make layout`` runs it in batch and writes
+``build/layout/gm_cell.gds`` and ``build/layout/eltp.gds``. The follower sinks, the damping
+resistors and the damping MIMs are drawn from three variables at the top of the script, which
+must match eltp.sch (six sink units, 12 um, 60 um).
 
 .. image:: gm_cell_layout.png
    :width: 100%
 
-From the bottom up, the cell holds the two level-shift resistors, the tail row, a row with the
-CMFB sense pairs, followers, sinks and copy mirrors, four rows of ELTP input devices, the PMOS
-mirrors in one n-well, and the four MIMs. Every row has its source and drain tracks (metal2)
-below it over a tap stripe, and its gate tracks above it. A net that leaves its row, and every
-port, runs in its own metal3 column at the right edge, where the ports are labelled. A second tap
-stripe on local interconnect runs just under each row's diffusion, because the 13.5 um tails and
-the 12 um PMOS are otherwise more than 15 um from a tap (LU.2 and LU.3 in Magic's rules).
+From the bottom up, each cell holds the tail row, the CMFB row with its sense pairs, followers and
+copy mirrors (gm_cell only), a row with the ELTP's followers, their sink units and the NMOS copy
+mirror, four rows of ELTP input devices, the PMOS mirror in one n-well, the damping MIMs and the
+damping resistors. Every row has its source and drain tracks (metal2) below it over a tap stripe,
+and its gate tracks above it. drain1, drain2, mid and copy run in metal3 columns over the mirror,
+between the two damping MIMs, so the loop's high-impedance nodes stay short. Every other net that
+leaves its row, and every port, runs in a metal3 column at the right edge, where the ports are
+labelled. The drain1 and drain2 tracks keep a free pitch on each side. A second tap stripe on
+local interconnect runs just under each row's diffusion, because the 13.5 um tails and the 12 um
+PMOS are otherwise more than 15 um from a tap (LU.2 and LU.3 in Magic's rules).
 
 The matching follows the schematic's slices:
 
@@ -266,12 +277,14 @@ The matching follows the schematic's slices:
   most 0.1 of a row pitch (about 1.5 um) in y. Each row ends in a dummy.
 - The ELTP and CMFB tail units follow the same group order, with the two tails of a slice swapped
   on every other slice, and a dummy at each end of the row.
-- The ELTP mirror runs M13, M17, M14, M15, M18, M16 between dummies, so the mirror1 and mirror2
-  devices share a centroid. The CMFB mirror units alternate between refgate and xgate, with M11,
-  M17 and M12 in the middle.
+- Each ELTP mirror device is drawn as two halves of W 6, mirrored about the row's centre. From
+  the ends inwards the row runs M14, M16, M18, M15, M13, M17 on each side, between dummies, so
+  M13 and M15, M17 and M18, and M13 and M16 share a centre.
 - Each CMFB sense device is drawn as two halves of W 6 in the order A B C D D C B A, where A and B
   are the xp and refp devices on tailp, and C and D the xn and refn devices on tailn.
-- The two res_high_po are single straight strips of 148 um, in the same orientation, 2 um apart.
+- The CMFB gate channel runs refn, vss, outp, outn, vss, refp, and the port columns put the
+  supplies between the references and the outputs. outn has its own track beside outp's in each
+  input-row channel, so both outputs carry about the same wiring.
 
 Dummies have gate, source and drain tied to their row's tap net (vss for NMOS, vdd for PMOS), so
 LVS drops them as shorted devices.
@@ -280,56 +293,52 @@ LVS drops them as shorted devices.
    :header-rows: 1
 
    * - check
-     - result
+     - gm_cell
+     - eltp
    * - DRC, KLayout deck and Magic's full rules
      - no errors
-   * - LVS (Magic and netgen)
-     - 168 devices and 12 ports match
+     - no errors
+   * - LVS (Magic and netgen), devices after merging
+     - 78 match
+     - 50 match
    * - size
-     - 266.4 um by 179.1 um (47,714 um2)
+     - 278.3 um by 248.3 um (69,123 um2)
+     - 269.3 um by 215.8 um (58,149 um2)
    * - extracted wiring capacitance (c only)
-     - 3871 fF over all nets, 518 fF of it between vdd and vss
-   * - wiring on the signal nodes
-     - mid 455 fF, drain1 327 fF, drain2 334 fF, outp 269 fF, outn 140 fF
+     - 4459 fF
+     - 3115 fF
 
-HD3 of gm_cell at 300 mVpp, worst over the eight codes. The extracted column is the
-``gm_cell_hd3`` bench in the clean-clone CI run, with the kit-device bias. The other two columns
-are ``signoff sim`` runs made while the cell was drawn, with the bias cell in the deck, on the
-extracted cell and on the LVS netlist (the schematic without the estimated wire loads).
+signoff's DRC runs the kit's KLayout deck (front end, back end and off-grid) and Magic's full
+rules. Neither checks antennas, and the density rules are not run, because neither cell is a
+finished tile. Both belong to the drawn macro.
+
+Extracted capacitance of the ELTP's loop nets in gm_cell, in fF, with each net's coupling included
+and the plate-to-plate coupling of its own damping MIM left out (``signoff extract``):
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - extracted, CI run
-     - extracted, bias cell
-     - schematic, bias cell
-   * - tt
-     - -49.51 dBc
-     - -49.66 dBc
-     - -49.66 dBc
-   * - ss_cold
-     - -46.16 dBc
-     - -46.42 dBc
-     - -46.42 dBc
-   * - ff_hot
-     - -52.73 dBc
-     - -52.80 dBc
-     - -52.77 dBc
-   * - ss_hot
-     - -53.49 dBc
-     - -53.70 dBc
-     - -53.67 dBc
-   * - ff_cold
-     - -45.54 dBc
-     - -45.60 dBc
-     - -45.61 dBc
+   * - net
+     - release
+     - redrawn
+   * - drain1, drain2
+     - 326.7, 334.1 (with the MIM coupling)
+     - 111.4, 111.7
+   * - mid
+     - 455.1
+     - 353.9
+   * - mirror1, mirror2
+     - 127.9, 125.6
+     - 152.8, 141.7
+   * - copy
+     - 126.8
+     - 44.9
+   * - outp, outn
+     - 268.8, 140.1
+     - 302.1, 294.1
 
-The wiring moves HD3 by less than 0.05 dB at every corner, the kit-device bias by at most
-0.26 dB, and the worst corner (ff_cold) keeps 5.5 dB of margin to the -40 dBc row. Note that outp carries about twice the wiring of outn,
-because it reaches the input rows, the PMOS row and the CMFB row. At 250 kHz this is under 1.5%
-of C1, but the integrators see it as a small imbalance between the two sides.
+Reference-to-output coupling fell from 18.9 and 26.7 fF (refp to outp and outn) and 26.4 fF
+(refn to outn) to under 0.6 fF. The price is 91 fF between outp and outn, which run side by side.
 
-The layout is not compact yet. Its rows are about 230 um wide, and the tracks and columns take
-most of the area, so pairs of input rows that share one channel and MIMs beside the CMFB row are
-the obvious next steps.
+The cells are not compact. Their rows are about 230 um wide and the damping MIMs take a row of
+their own, so MIMs over the device rows are the obvious next step.
