@@ -1,4 +1,4 @@
-"""Command benches that search the trim code: trim, thd, wake and model.
+"""Command benches that run at the corner's best trim code.
 
 Run from the project root by the sign-off tool, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR. Each bench prints its figures as `name = value` lines and nothing else with '='.
@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from leeward import measure
+from leeward import measure, post
 from leeward.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,6 +31,7 @@ set ngbehavior=hsa
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 CODE_PARAM = re.compile(r"^\.param\s+code\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
+CODE_LIST = re.compile(r"^set codes = \(.*\)\s*$", re.MULTILINE)
 ERROR = re.compile(r"^(error|.*\berror:|.*timestep too small|.*singular matrix|.*no convergence)", re.IGNORECASE)
 
 
@@ -82,6 +83,14 @@ def compose(template, code, header, netlist):
     return "%s\n.include %s\n.include %s\n%s" % (title, header, netlist, body)
 
 
+def set_param(deck, name, value):
+    """Deck with its one `.param NAME=...` line set to value."""
+    pattern = re.compile(r"^\.param\s+%s\s*=\s*\S+\s*$" % re.escape(name), re.IGNORECASE | re.MULTILINE)
+    if len(pattern.findall(deck)) != 1:
+        raise BenchError("the deck must set %s once, on a line of its own" % name)
+    return pattern.sub(".param %s=%.9g" % (name, value), deck)
+
+
 def simulate(deck, folder, name):
     """Run one ngspice deck in its own folder and return that folder."""
     run = folder / name
@@ -108,14 +117,56 @@ def record(run, name, columns, stop=None):
     return data
 
 
+def compose_codes(template, codes, header, netlist):
+    """Deck that runs each of `codes` in turn, for a template whose control loops over its code list."""
+    codes = list(codes)
+    if not codes or any(code not in CODES for code in codes):
+        raise BenchError("codes %s are not trim codes" % codes)
+    deck = compose(template, codes[0], header, netlist)
+    if len(CODE_LIST.findall(deck)) != 1:
+        raise BenchError("%s must set its code list once, on a line of its own" % template)
+    return CODE_LIST.sub("set codes = ( %s )" % " ".join(str(code) for code in codes), deck)
+
+
+def corners_at(codes, header, netlist, folder, template="trim.sp"):
+    """Corner frequency at each code from one run of the template, and that run's folder."""
+    codes = list(codes)
+    name = "%s_codes%s" % (Path(template).stem, "".join(str(code) for code in codes))
+    run = simulate(compose_codes(template, codes, header, netlist), folder, name)
+    result = {}
+    for code in codes:
+        data = record(run, "ac_code%d.txt" % code, 3)
+        result[code] = measure.corner_frequency(data[:, 0], data[:, 1] + 1j * data[:, 2])
+    return result, run
+
+
 def corner_by_code(header, netlist, folder):
     """Corner frequency at each trim code, from the trim deck's AC response."""
-    result = {}
-    for code in CODES:
-        run = simulate(compose("trim.sp", code, header, netlist), folder, "trim_code%d" % code)
-        data = record(run, "ac.txt", 3)
-        result[code] = measure.corner_frequency(data[:, 0], data[:, 1] + 1j * data[:, 2])
+    result, _ = corners_at(CODES, header, netlist, folder)
+    measure.check_rising(result)
     return result
+
+
+def best(header, netlist, folder):
+    """The corner's best trim code over all eight."""
+    return measure.best_code(corner_by_code(header, netlist, folder), TARGET_HZ)
+
+
+def quick_code(header, netlist, folder, template="trim.sp"):
+    """Best code by measure.search_code, with the corner at each code run and the best code's run folder.
+
+    It runs the template at the mid code, then at the code predicted from it and that code's
+    neighbours, which is two runs in place of eight codes for a bench that has many samples.
+    """
+    runs = {}
+
+    def measure_codes(codes):
+        corners, run = corners_at(codes, header, netlist, folder, template)
+        runs.update(dict.fromkeys(codes, run))
+        return corners
+
+    code, corners = measure.search_code(measure_codes, TARGET_HZ, MID_CODE, CODES)
+    return code, corners, runs[code]
 
 
 def report(figures):
@@ -145,16 +196,11 @@ def forced_code():
     return int(text)
 
 
-PEAK_PARAM = re.compile(r"^\.param\s+peak\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
-
-
 def filter_thd(code, header, netlist, folder, peak=None):
     """THD and common-mode excursion of leeward_core at 50 kHz, 300 mVpp unless `peak` (V per side) is given."""
     deck = compose("thd.sp", code, header, netlist)
     if peak is not None:
-        if len(PEAK_PARAM.findall(deck)) != 1:
-            raise BenchError("thd.sp must set peak once, on a line of its own")
-        deck = PEAK_PARAM.sub(".param peak=%g" % peak, deck)
+        deck = set_param(deck, "peak", peak)
     run = simulate(deck, folder, "thd")
     data = record(run, "thd.txt", 4, stop=THD_STOP)
 
@@ -182,7 +228,7 @@ def forced_peak():
 def thd(header, netlist, folder):
     code = forced_code()
     if code is None:
-        code = measure.best_code(corner_by_code(header, netlist, folder), TARGET_HZ)
+        code = best(header, netlist, folder)
     value, shift = filter_thd(code, header, netlist, folder, forced_peak())
     report([("thd_dbc", value), ("cm_shift_mv", shift * 1e3), ("code", code)])
 
@@ -192,40 +238,93 @@ WAKE_STOP = 19e-6
 CLOCK_PERIOD = 100e-9
 
 
-def wake(header, netlist, folder, vdd):
-    code = measure.best_code(corner_by_code(header, netlist, folder), TARGET_HZ)
-    run = simulate(compose("wake.sp", code, header, netlist), folder, "wake")
-    data = record(run, "wake.txt", 6, stop=WAKE_STOP)
+def wake_figures(data, vdd, en_at=EN_AT, stop=WAKE_STOP):
+    """Settling, ready, powered-down and active current from the columns of wake.txt."""
     t, vout, idd, ready = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
 
     # powered down: 20 whole clock periods ending before the edge
-    idd_off = measure.mean_over(t, idd, EN_AT - 20.5 * CLOCK_PERIOD, EN_AT - 0.5 * CLOCK_PERIOD)
+    idd_off = measure.mean_over(t, idd, en_at - 20.5 * CLOCK_PERIOD, en_at - 0.5 * CLOCK_PERIOD)
 
-    ready_at = measure.first_rise(t, ready, vdd / 2, EN_AT)
+    ready_at = measure.first_rise(t, ready, vdd / 2, en_at)
     if np.any(ready[t > ready_at + 50e-9] < vdd / 2):
         raise MeasureError("ready fell again after it rose")
-    settle, _ = measure.settling_time(t, vout, EN_AT, band=0.01, final_from=WAKE_STOP - 2e-6)
+    settle, _ = measure.settling_time(t, vout, en_at, band=0.01, final_from=stop - 2e-6)
 
     # active: 10 clock periods, well after ready
-    idd_active = measure.mean_over(t, idd, WAKE_STOP - 1.5e-6, WAKE_STOP - 0.5e-6)
-    report([("settle_us", settle * 1e6), ("ready_us", (ready_at - EN_AT) * 1e6),
-            ("idd_off_ua", idd_off * 1e6), ("idd_active_ua", idd_active * 1e6), ("code", code)])
+    idd_active = measure.mean_over(t, idd, stop - 1.5e-6, stop - 0.5e-6)
+    if stop - 1.5e-6 < ready_at + 0.5e-6:
+        raise MeasureError("ready rose at %.3g us, too late for the active current" % (ready_at * 1e6))
+    return [("settle_us", settle * 1e6), ("ready_us", (ready_at - en_at) * 1e6),
+            ("idd_off_ua", idd_off * 1e6), ("idd_active_ua", idd_active * 1e6)]
+
+
+def wake(header, netlist, folder, vdd):
+    code = best(header, netlist, folder)
+    run = simulate(compose("wake.sp", code, header, netlist), folder, "wake")
+    report(wake_figures(record(run, "wake.txt", 6, stop=WAKE_STOP), vdd) + [("code", code)])
+
+
+def offset_from(run, code):
+    """Input-referred offset in volts: the output at zero input over the gain at the lowest frequency."""
+    output = measure.read_columns(run / ("dc_code%d.txt" % code), 2, least=1)
+    if output.shape[0] != 1 or output[0, 0] != 0:
+        raise MeasureError("%s does not hold one point at zero input" % (run / ("dc_code%d.txt" % code)))
+    response = record(run, "ac_code%d.txt" % code, 3)
+    gain = response[0, 1]
+    if not gain > 0:
+        raise MeasureError("gain at %.4g Hz is %.4g, not positive" % (response[0, 0], gain))
+    value = -output[0, 1] / gain
+    if not np.isfinite(value):
+        raise MeasureError("offset is not finite")
+    return float(value)
+
+
+def offset(header, netlist, folder):
+    code, _, run = quick_code(header, netlist, folder, "offset.sp")
+    report([("offset_mv", offset_from(run, code) * 1e3), ("code", code)])
+
+
+def noise(header, netlist, folder):
+    code = best(header, netlist, folder)
+    post.noise(simulate(compose("noise.sp", code, header, netlist), folder, "noise"))
+    report([("code", code)])
+
+
+def start(header, netlist, folder, vdd):
+    code = best(header, netlist, folder)
+    post.start(simulate(compose("start.sp", code, header, netlist), folder, "start"), vdd)
+    report([("code", code)])
+
+
+def func(header, netlist, folder, vdd):
+    code = best(header, netlist, folder)
+    post.func(simulate(compose("func.sp", code, header, netlist), folder, "func"), vdd)
+    report([("code", code)])
+
+
+BENCHES_BY_NAME = {
+    "trim": trim,
+    "thd": thd,
+    "offset": offset,
+    "noise": noise,
+    "start": start,
+    "wake": wake,
+    "func": func,
+}
+WITH_SUPPLY = ("start", "wake", "func")
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("trim", "thd", "wake"):
-        print("usage: python3 -m leeward.bench trim|thd|wake", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in BENCHES_BY_NAME:
+        print("usage: python3 -m leeward.bench %s" % "|".join(BENCHES_BY_NAME), file=sys.stderr)
         return 2
     try:
         header, netlist, folder = environment()
-        if argv[1] == "trim":
-            trim(header, netlist, folder)
-        elif argv[1] == "thd":
-            thd(header, netlist, folder)
-        else:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            wake(header, netlist, folder, vdd)
-    except (BenchError, MeasureError, KeyError, ValueError) as error:
+        arguments = (header, netlist, folder)
+        if argv[1] in WITH_SUPPLY:
+            arguments += (float(os.environ["SIGNOFF_VDD"]),)
+        BENCHES_BY_NAME[argv[1]](*arguments)
+    except (BenchError, MeasureError, KeyError, ValueError, OSError) as error:
         print("bench failed: %s" % error, file=sys.stderr)
         return 1
     return 0

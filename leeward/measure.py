@@ -126,24 +126,85 @@ def corner_frequency(frequency, gain, drop_db=3.0103):
     return float(math.exp(math.log(f[i - 1]) + fraction * (math.log(f[i]) - math.log(f[i - 1]))))
 
 
-def best_code(corner_by_code, target):
-    """Trim code whose corner frequency lies nearest the target; ties go to the lower code."""
+def _check_corners(corner_by_code):
     if not corner_by_code:
         raise MeasureError("no trim code was measured")
     for code, value in corner_by_code.items():
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise MeasureError("code %s has no usable corner frequency" % code)
+
+
+def best_code(corner_by_code, target):
+    """Trim code whose corner frequency lies nearest the target; ties go to the lower code."""
+    _check_corners(corner_by_code)
     return min(sorted(corner_by_code), key=lambda code: abs(corner_by_code[code] - target))
+
+
+def check_rising(corner_by_code):
+    """Fail unless the corner frequency rises with the code, as it does when the code took effect."""
+    _check_corners(corner_by_code)
+    measured = sorted(corner_by_code)
+    values = [corner_by_code[code] for code in measured]
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise MeasureError("corner frequency does not rise with the code: %s"
+                           % ", ".join("%d: %.4g kHz" % (code, corner_by_code[code] / 1e3) for code in measured))
+
+
+def predicted_code(corner, code, target, codes=range(8), base=8):
+    """Code whose slice count (base + code) scales the corner measured at `code` nearest the target.
+
+    Gm, and with it the corner frequency, follows the number of slices that are on.
+    """
+    if not (isinstance(corner, (int, float)) and math.isfinite(corner) and corner > 0):
+        raise MeasureError("code %s has no usable corner frequency" % code)
+    wanted = (base + code) * target / corner - base
+    return int(min(max(round(wanted), min(codes)), max(codes)))
+
+
+def codes_to_measure(corner_by_code, target, codes=range(8)):
+    """The neighbour of the best code so far that could lie nearer the target; none once it cannot.
+
+    The corner frequency must rise with the code, so only the neighbour on the target's side of
+    the best code can be nearer, and only while it has not been measured.
+    """
+    best = best_code(corner_by_code, target)
+    check_rising(corner_by_code)
+    side = best + 1 if corner_by_code[best] < target else best - 1
+    return [side] if side in codes and side not in corner_by_code else []
+
+
+def search_code(measure_codes, target, mid=4, codes=range(8)):
+    """Best code from the corner at `mid`, the code that it predicts and that code's neighbours.
+
+    `measure_codes` takes a list of codes and returns their corner frequencies by code. The
+    search goes on one code at a time while a nearer code may lie beyond those measured.
+    """
+    corners = dict(measure_codes([mid]))
+    if list(corners) != [mid]:
+        raise MeasureError("asked for code %d and got %s" % (mid, sorted(corners)))
+    predicted = predicted_code(corners.get(mid), mid, target, codes)
+    wanted = [code for code in (predicted - 1, predicted, predicted + 1) if code in codes and code not in corners]
+    while wanted:
+        found = dict(measure_codes(wanted))
+        if sorted(found) != sorted(wanted):
+            raise MeasureError("asked for codes %s and got %s" % (wanted, sorted(found)))
+        corners.update(found)
+        wanted = codes_to_measure(corners, target, codes)
+    return best_code(corners, target), corners
 
 
 def mean_over(t, y, start, stop):
     """Time average of y over [start, stop], exact for a piecewise-linear record."""
+    t, y = _checked(t, y)
     if start < t[0] or stop > t[-1] or stop <= start:
         raise MeasureError("window %.4g..%.4g s lies outside the record" % (start, stop))
     inside = (t > start) & (t < stop)
     tt = np.concatenate(([start], t[inside], [stop]))
     yy = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
-    return float(np.trapezoid(yy, tt) / (stop - start))
+    value = float(np.trapezoid(yy, tt) / (stop - start))
+    if not math.isfinite(value):
+        raise MeasureError("average over %.4g..%.4g s is not finite" % (start, stop))
+    return value
 
 
 def largest_excursion(t, y, start, stop):
@@ -158,6 +219,9 @@ def largest_excursion(t, y, start, stop):
 
 def first_rise(t, y, level, after):
     """First time after `after` at which y rises through level."""
+    t, y = _checked(t, y)
+    if not math.isfinite(level):
+        raise MeasureError("edge level %r is not finite" % level)
     index = np.nonzero((t[1:] > after) & (y[:-1] < level) & (y[1:] >= level))[0]
     if index.size == 0:
         raise MeasureError("no rising edge through %.3g after %.4g s" % (level, after))
@@ -165,7 +229,7 @@ def first_rise(t, y, level, after):
     return float(t[i] + (level - y[i]) / (y[i + 1] - y[i]) * (t[i + 1] - t[i]))
 
 
-def read_columns(path, columns):
+def read_columns(path, columns, least=2):
     """Numeric columns of an ngspice wrdata file, as a 2-D array (one row per point)."""
     rows = []
     with open(path) as handle:
@@ -179,8 +243,8 @@ def read_columns(path, columns):
                 rows.append([float(field) for field in fields])
             except ValueError:
                 raise MeasureError("%s:%d is not numeric" % (path, number)) from None
-    if len(rows) < 2:
-        raise MeasureError("%s holds fewer than two points" % path)
+    if len(rows) < least:
+        raise MeasureError("%s holds fewer than %d points" % (path, least))
     return np.array(rows)
 
 

@@ -107,13 +107,21 @@ class Transconductor:
 
     @property
     def offset(self):
-        """Input at which the output current is zero (Newton from the linear estimate)."""
-        polynomial = np.polynomial.Polynomial(self.coefficients)
+        """Input at which the output current is zero."""
+        return self.input_for(0.0)
+
+    def input_for(self, current):
+        """Input inside the fitted range at which the output current equals `current` (Newton)."""
+        polynomial = np.polynomial.Polynomial(self.coefficients) - current
         slope = polynomial.deriv()
-        vd = -self.coefficients[0] / self.gm
-        for _ in range(20):
-            vd -= polynomial(vd) / slope(vd)
-        return vd
+        vd = -polynomial.coef[0] / self.gm
+        with np.errstate(all="ignore"):
+            for _ in range(20):
+                vd -= polynomial(vd) / slope(vd)
+        scale = max(abs(current), self.gm * self.limit)
+        if not (math.isfinite(vd) and abs(vd) <= self.limit and abs(polynomial(vd)) <= 1e-9 * scale):
+            raise ModelError("no input within +-%.3g V gives %.4g A" % (self.limit, current))
+        return float(vd)
 
     def current(self, vd):
         # Horner, in place of polyval's Python loop over coefficient arrays
@@ -251,6 +259,10 @@ class Filter:
             else:
                 high = middle
         return math.sqrt(low * high)
+
+    def output_offset(self):
+        """Output at zero input, where the feedback transconductor balances the input one at node 1."""
+        return self.feedback.input_for(float(self.input.current(0.0)))
 
     # Noise
 

@@ -1,4 +1,4 @@
-"""Figures from what a plain bench deck wrote in its run folder: noise, func, start and bias."""
+"""Figures from what a bench deck wrote in its run folder: noise, func, start and bias."""
 
 import os
 import sys
@@ -106,7 +106,7 @@ def bias_record(path):
     return t, dict(zip(BIAS_COLUMNS, data[:, 1::2].T))
 
 
-def bias(folder):
+def bias(folder, vdd):
     """Unit current, line settling and powered-down figures of the bias bench at codes 7 and 0."""
     units = {}
     errors = []
@@ -154,24 +154,17 @@ def bias(folder):
     print("settle_us = %.6g" % (max(settle) * 1e6))
     print("idd_off_ua = %.6g" % (max(idd_off) * 1e6))
     print("iref_off_v = %.6g" % min(iref_off))
+    print("iref_off_drop_mv = %.6g" % ((vdd - min(iref_off)) * 1e3))
     print("line_off_mv = %.6g" % (max(stray) * 1e3))
     print("switch_margin_mv = %.6g" % (min(margin) * 1e3))
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("noise", "func", "start", "bias"):
-        print("usage: python3 -m leeward.post noise|func|start|bias", file=sys.stderr)
+    if len(argv) != 2 or argv[1] != "bias":
+        print("usage: python3 -m leeward.post bias", file=sys.stderr)
         return 2
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        if argv[1] == "noise":
-            noise(folder)
-        elif argv[1] == "func":
-            func(folder, float(os.environ["SIGNOFF_VDD"]))
-        elif argv[1] == "start":
-            start(folder, float(os.environ["SIGNOFF_VDD"]))
-        else:
-            bias(folder)
+        bias(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
     except (MeasureError, KeyError, ValueError, OSError) as error:
         print("post failed: %s" % error, file=sys.stderr)
         return 1

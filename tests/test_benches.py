@@ -173,8 +173,15 @@ def test_forced_peak_out_of_range_fails(monkeypatch, text):
 
 def test_thd_deck_takes_the_peak_once():
     deck = bench.compose("thd.sp", 3, "header.spice", "cells.spice")
-    assert len(bench.PEAK_PARAM.findall(deck)) == 1
+    assert ".param peak=0.15" in bench.set_param(deck, "peak", 0.15).splitlines()
     assert "sin(0 {peak} 50k)" in deck and "sin(0 {-peak} 50k)" in deck
+
+
+def test_set_param_needs_one_line():
+    with pytest.raises(bench.BenchError):
+        bench.set_param(".param peak=1\n.param peak=2\n", "peak", 3)
+    with pytest.raises(bench.BenchError):
+        bench.set_param(".param peaks=1\n", "peak", 3)
 
 
 # start-up from both rails
@@ -218,7 +225,7 @@ BIAS_TIME = np.concatenate((np.linspace(0, 10e-6, 20001), [post.BIAS_FALL + 1e-9
 BIAS_TIME.sort()
 
 
-def write_bias(folder, code, taus, units, idd_off=(20e-9, 50e-9), stuck=None):
+def write_bias(folder, code, taus, units, idd_off=(20e-9, 50e-9), stuck=None, iref_off=1.8):
     """One bias run: lines that are on rise with their own time constant and fall after BIAS_FALL."""
     t = BIAS_TIME
     active = (t >= post.BIAS_RISE) & (t < post.BIAS_FALL)
@@ -231,7 +238,7 @@ def write_bias(folder, code, taus, units, idd_off=(20e-9, 50e-9), stuck=None):
         if line == stuck:
             level = np.where(active, 0.6, 0.0)
         columns.append(level)
-    iref = np.where(active, 0.62, 1.8)
+    iref = np.where(active, 0.62, iref_off)
     idd = np.where(t < post.BIAS_RISE, idd_off[0], np.where(active, 25e-6, idd_off[1]))
     reference = np.where(active, 11e-6, 0.0)
     columns += [iref, idd, reference]
@@ -247,15 +254,16 @@ def bias_figures(capsys):
 
 def test_bias_of_known_records(tmp_path, capsys):
     write_bias(tmp_path, 7, [0.1e-6, 0.05e-6, 0.2e-6, 0.08e-6], [0.99e-6, 1.02e-6, 0.97e-6, 1.0e-6])
-    write_bias(tmp_path, 0, [0.1e-6] * 4, [0.98e-6, 0, 0, 0], idd_off=(30e-9, 10e-9))
-    post.bias(tmp_path)
+    write_bias(tmp_path, 0, [0.1e-6] * 4, [0.98e-6, 0, 0, 0], idd_off=(30e-9, 10e-9), iref_off=1.77)
+    post.bias(tmp_path, 1.8)
     figures = bias_figures(capsys)
     assert figures["settle_us"] == pytest.approx(0.2 * math.log(100), rel=0.01)
     assert figures["i_unit_code7_ua"] == pytest.approx(0.97, rel=1e-4)
     assert figures["i_unit_code0_ua"] == pytest.approx(0.98, rel=1e-4)
     assert figures["unit_error_pct"] == pytest.approx(-3.0, abs=0.01)
     assert figures["idd_off_ua"] == pytest.approx(0.05, rel=1e-3)
-    assert figures["iref_off_v"] == pytest.approx(1.8, rel=1e-6)
+    assert figures["iref_off_v"] == pytest.approx(1.77, rel=1e-6)
+    assert figures["iref_off_drop_mv"] == pytest.approx(30, rel=1e-4)
     assert figures["line_off_mv"] == pytest.approx(0, abs=1e-3)
     assert figures["switch_margin_mv"] == pytest.approx(150, rel=1e-4)
 
@@ -264,7 +272,7 @@ def test_bias_worst_line_in_other_order(tmp_path, capsys):
     write_bias(tmp_path, 7, [0.3e-6, 0.05e-6, 0.2e-6, 0.08e-6], [1.03e-6, 0.98e-6, 0.99e-6, 1.0e-6],
                idd_off=(50e-9, 20e-9))
     write_bias(tmp_path, 0, [0.1e-6] * 4, [1.01e-6, 0, 0, 0])
-    post.bias(tmp_path)
+    post.bias(tmp_path, 1.8)
     figures = bias_figures(capsys)
     assert figures["settle_us"] == pytest.approx(0.3 * math.log(100), rel=0.01)
     assert figures["unit_error_pct"] == pytest.approx(3.0, abs=0.01)
@@ -274,7 +282,7 @@ def test_bias_worst_line_in_other_order(tmp_path, capsys):
 def test_bias_line_left_on_is_reported(tmp_path, capsys):
     write_bias(tmp_path, 7, [0.1e-6] * 4, [1e-6] * 4)
     write_bias(tmp_path, 0, [0.1e-6] * 4, [1e-6] * 4, stuck="vbt2")
-    post.bias(tmp_path)
+    post.bias(tmp_path, 1.8)
     assert bias_figures(capsys)["line_off_mv"] == pytest.approx(600, rel=1e-3)
 
 
@@ -282,13 +290,13 @@ def test_bias_unsettled_line_fails(tmp_path):
     write_bias(tmp_path, 7, [0.1e-6, 0.1e-6, 3e-6, 0.1e-6], [1e-6] * 4)
     write_bias(tmp_path, 0, [0.1e-6] * 4, [1e-6] * 4)
     with pytest.raises(MeasureError):
-        post.bias(tmp_path)
+        post.bias(tmp_path, 1.8)
 
 
 def test_bias_missing_code_fails(tmp_path):
     write_bias(tmp_path, 7, [0.1e-6] * 4, [1e-6] * 4)
     with pytest.raises(OSError):
-        post.bias(tmp_path)
+        post.bias(tmp_path, 1.8)
 
 
 def test_bias_garbled_record_fails(tmp_path):
@@ -299,4 +307,120 @@ def test_bias_garbled_record_fails(tmp_path):
     lines[100] = " ".join(lines[100].split()[:-3])
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
-        post.bias(tmp_path)
+        post.bias(tmp_path, 1.8)
+
+
+# wake bench figures
+
+def write_wake_record(en_at=bench.EN_AT, stop=bench.WAKE_STOP, ready_after=9.62e-6, tau=0.5e-6):
+    """Record with distinct columns: a filter step, a supply current by phase, and ready."""
+    t = uneven_time(stop, 40000)
+    release = en_at + 2.3e-6
+    vout = np.where(t < release, 0.0, 0.1 * (1 - np.exp(-(t - release) / tau)))
+    clock = 0.05e-6 * np.sin(2 * np.pi * 10e6 * (t - 20e-9))
+    idd = np.select([t < en_at - 2.5e-6, t < en_at, t < en_at + ready_after + 1e-6],
+                    [5e-6, 0.2e-6 + clock, 150e-6], 180e-6 + 10 * clock)
+    ready = np.where(t > en_at + ready_after, 1.8, 0.0)
+    return np.column_stack([t, vout, t, idd, t, ready])
+
+
+def test_wake_figures_of_known_record():
+    figures = dict(bench.wake_figures(write_wake_record(), 1.8))
+    assert figures["settle_us"] == pytest.approx(2.3 + 0.5 * math.log(100), abs=0.01)
+    assert figures["ready_us"] == pytest.approx(9.62, abs=0.005)
+    assert figures["idd_off_ua"] == pytest.approx(0.2, rel=2e-3)
+    assert figures["idd_active_ua"] == pytest.approx(180, rel=1e-4)
+
+
+@pytest.mark.parametrize("order", [[0, 3, 2, 1, 4, 5], [0, 1, 2, 5, 4, 3], [0, 5, 2, 3, 4, 1]])
+def test_wake_figures_with_swapped_columns_fail(order):
+    known = dict(bench.wake_figures(write_wake_record(), 1.8))
+    try:
+        figures = dict(bench.wake_figures(write_wake_record()[:, order], 1.8))
+    except MeasureError:
+        return
+    assert any(figures[name] != pytest.approx(known[name], rel=1e-3) for name in known)
+
+
+def test_wake_without_ready_or_with_late_ready_fails():
+    with pytest.raises(MeasureError):
+        bench.wake_figures(write_wake_record(ready_after=20e-6), 1.8)
+    data = write_wake_record()
+    data[-100:, 5] = 0.0
+    with pytest.raises(MeasureError):
+        bench.wake_figures(data, 1.8)
+
+
+def test_wake_record_still_moving_fails():
+    with pytest.raises(MeasureError):
+        bench.wake_figures(write_wake_record(tau=3e-6), 1.8)
+
+
+# code lists and the offset
+
+def test_compose_codes_sets_the_list_and_the_first_code(tmp_path):
+    deck = bench.compose_codes("trim.sp", [2, 3], tmp_path / "header.spice", tmp_path / "cells.spice")
+    lines = [line.strip() for line in deck.splitlines()]
+    assert "set codes = ( 2 3 )" in lines
+    assert ".param code=2" in lines
+    assert "wrdata ac_code{$code}.txt gain" in lines
+
+
+@pytest.mark.parametrize("codes", [[], [8], [3, -1]])
+def test_compose_codes_refuses_what_is_not_a_code(codes):
+    with pytest.raises(bench.BenchError):
+        bench.compose_codes("trim.sp", codes, "header.spice", "cells.spice")
+
+
+def test_compose_codes_needs_a_code_list():
+    with pytest.raises(bench.BenchError):
+        bench.compose_codes("thd.sp", [3], "header.spice", "cells.spice")
+
+
+def write_offset_run(folder, code, output, gain):
+    np.savetxt(folder / ("dc_code%d.txt" % code), [[0.0, output]])
+    f = np.logspace(3, 7, 161)
+    response = gain * butterworth_response(f)
+    np.savetxt(folder / ("ac_code%d.txt" % code), np.column_stack([f, response.real, response.imag]))
+
+
+def butterworth_response(f, fc=250e3):
+    s = 1j * f / fc
+    return 1 / (s * s + math.sqrt(2) * s + 1)
+
+
+def test_offset_is_the_output_over_the_low_frequency_gain(tmp_path):
+    write_offset_run(tmp_path, 3, 2e-3, 0.5)
+    write_offset_run(tmp_path, 5, -1e-3, 0.98)
+    assert bench.offset_from(tmp_path, 3) == pytest.approx(-4e-3, rel=1e-4)
+    assert bench.offset_from(tmp_path, 5) == pytest.approx(1e-3 / 0.98, rel=1e-4)
+
+
+def test_offset_with_missing_or_garbled_run_fails(tmp_path):
+    with pytest.raises((bench.BenchError, MeasureError, OSError)):
+        bench.offset_from(tmp_path, 3)
+    write_offset_run(tmp_path, 3, 2e-3, -0.5)
+    with pytest.raises(MeasureError):
+        bench.offset_from(tmp_path, 3)
+    write_offset_run(tmp_path, 4, float("nan"), 0.5)
+    with pytest.raises(MeasureError):
+        bench.offset_from(tmp_path, 4)
+    np.savetxt(tmp_path / "dc_code5.txt", [[0.0, 1e-3], [1e-3, 2e-3]])
+    write_offset_run(tmp_path, 6, 1e-3, 0.5)
+    (tmp_path / "dc_code6.txt").write_text((tmp_path / "dc_code5.txt").read_text())
+    with pytest.raises(MeasureError):
+        bench.offset_from(tmp_path, 6)
+
+
+# trim bench
+
+@pytest.mark.parametrize("expected", [2, 6])
+def test_trim_reports_the_best_code_and_the_mid_code(monkeypatch, capsys, expected):
+    # corners that rise with the code, with the best code below or above the mid code
+    corners = {code: 250e3 + 30e3 * (code - expected) for code in range(8)}
+    monkeypatch.setattr(bench, "corner_by_code", lambda header, netlist, folder: corners)
+    bench.trim("header", "netlist", "folder")
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert int(figures["code"]) == expected
+    assert float(figures["fc_trimmed_khz"]) == pytest.approx(250.0)
+    assert float(figures["fc_untrimmed_khz"]) == pytest.approx(250 + 30 * (4 - expected))

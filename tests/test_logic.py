@@ -140,21 +140,39 @@ def test_netlist_without_flops_fails():
 
 # testbench on the RTL
 
+def patched_rtl(folder, name):
+    """Copy of the RTL with one of the planted faults applied."""
+    (folder / "rtl").mkdir(parents=True)
+    shutil.copyfile(ROOT / "rtl" / "wake_seq.sv", folder / "rtl" / "wake_seq.sv")
+    with open(ROOT / "tests" / "faults" / name) as patch:
+        subprocess.run(["patch", "-s", "-p1"], cwd=folder, stdin=patch, check=True)
+    return folder / "rtl" / "wake_seq.sv"
+
+
 def test_rtl_passes_and_planted_late_ready_fails(tmp_path):
     case = [(250e3, 0.707, 11)]
     clean = logic.run(tmp_path / "clean", gates=False, cases=case)
     assert [(name, failures) for name, _, failures, _ in clean] == [("rtl_250k_q0.707", 0)]
     assert clean[0][1] >= 10
 
-    copy = tmp_path / "copy"
-    (copy / "rtl").mkdir(parents=True)
-    shutil.copyfile(ROOT / "rtl" / "wake_seq.sv", copy / "rtl" / "wake_seq.sv")
-    with open(ROOT / "tests" / "faults" / "ready_compare_late.patch") as patch:
-        subprocess.run(["patch", "-s", "-p1"], cwd=copy, stdin=patch, check=True)
-    faulty = logic.run(tmp_path / "fault", rtl=copy / "rtl" / "wake_seq.sv", gates=False, cases=case)
+    rtl = patched_rtl(tmp_path / "copy", "ready_compare_late.patch")
+    faulty = logic.run(tmp_path / "fault", rtl=rtl, gates=False, cases=case)
     assert faulty[0][1] == clean[0][1]
     assert faulty[0][2] > 0
     assert any("ready rose at rising edge 86 after BIAS, planned at 85" in line for line in faulty[0][3])
+
+
+MISSED_FIRST_STAGE = ("listed miss: the bench passes the ready isolation gate on the first synchroniser stage, "
+                      "because the core is held in reset whenever only that stage is high")
+
+
+@pytest.mark.xfail(strict=False, raises=AssertionError, reason=MISSED_FIRST_STAGE)
+def test_ready_isolation_on_first_stage_fails(tmp_path):
+    rtl = patched_rtl(tmp_path / "copy", "ready_isolation_first_stage.patch")
+    assert "first_stage & core_ready" in rtl.read_text()
+    faulty = logic.run(tmp_path / "fault", rtl=rtl, cases=[(250e3, 0.707, 11)])
+    assert [name for name, _, _, _ in faulty] == ["rtl_250k_q0.707", "gates_250k_q0.707"]
+    assert sum(failures for _, _, failures, _ in faulty) > 0
 
 
 def test_missing_tool_prints_no_figures(tmp_path, monkeypatch, capsys):

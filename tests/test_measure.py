@@ -186,3 +186,108 @@ def test_largest_excursion_ignores_points_outside_window():
 def test_largest_excursion_outside_record_fails():
     with pytest.raises(MeasureError):
         measure.largest_excursion(np.array([0.0, 1.0]), np.array([0.0, 0.1]), 0.5, 1.5)
+
+
+# code search from the mid code
+
+def slices(fc_mid, bend=0.0):
+    """Corner by code, proportional to the slices that are on, bent by `bend` per code from the mid code."""
+    return {code: fc_mid * (8 + code) / 12 * (1 + bend * (code - 4)) for code in range(8)}
+
+
+def searched(corners, target=250e3):
+    calls = []
+
+    def measure_codes(codes):
+        calls.append(list(codes))
+        return {code: corners[code] for code in codes}
+
+    return measure.search_code(measure_codes, target)[0], calls
+
+
+def test_search_of_proportional_corners_needs_two_runs():
+    # fc 271.3 kHz at code 4 gives 11.06 slices for 250 kHz, so code 3
+    code, calls = searched(slices(271.3e3))
+    assert code == 3
+    assert calls == [[4], [2, 3]]
+
+
+@pytest.mark.parametrize("fc_mid, expected", [(200e3, 7), (230e3, 5), (300e3, 2), (378e3, 0)])
+def test_search_agrees_with_all_codes_in_both_directions(fc_mid, expected):
+    corners = slices(fc_mid)
+    assert measure.best_code(corners, 250e3) == expected
+    assert searched(corners)[0] == expected
+
+
+@pytest.mark.parametrize("fc_mid, bend, predicted, expected", [(260e3, -0.03, 4, 3), (240e3, -0.03, 4, 5)])
+def test_search_when_the_prediction_is_one_off(fc_mid, bend, predicted, expected):
+    # Gm that grows more slowly than the slice count moves the best code by one, either way
+    corners = slices(fc_mid, bend)
+    assert measure.predicted_code(corners[4], 4, 250e3) == predicted
+    assert measure.best_code(corners, 250e3) == expected
+    code, calls = searched(corners)
+    assert code == expected
+    assert calls == [[4], [3, 5]]
+
+
+def test_search_widens_when_the_prediction_is_two_off():
+    corners = slices(240e3, -0.05)
+    assert measure.predicted_code(corners[4], 4, 250e3) == 4
+    assert measure.best_code(corners, 250e3) == 6
+    code, calls = searched(corners)
+    assert code == 6
+    assert calls == [[4], [3, 5], [6]]
+
+
+def test_predicted_code_stays_in_range():
+    assert measure.predicted_code(150e3, 4, 250e3) == 7
+    assert measure.predicted_code(600e3, 4, 250e3) == 0
+    with pytest.raises(MeasureError):
+        measure.predicted_code(float("nan"), 4, 250e3)
+
+
+def test_search_with_corner_that_falls_with_code_fails():
+    corners = {code: 300e3 - 10e3 * code for code in range(8)}
+    with pytest.raises(MeasureError):
+        searched(corners)
+    with pytest.raises(MeasureError):
+        measure.check_rising({3: 250e3, 4: 250e3})
+
+
+def test_search_with_failed_or_missing_code_fails():
+    corners = slices(271.3e3)
+    corners[3] = float("nan")
+    with pytest.raises(MeasureError):
+        searched(corners)
+    with pytest.raises(MeasureError):
+        measure.search_code(lambda codes: {5: 250e3}, 250e3)
+
+
+# records that are not finite
+
+def test_mean_over_with_nan_fails():
+    t = np.linspace(0, 1e-6, 101)
+    y = np.ones_like(t)
+    y[50] = np.nan
+    with pytest.raises(MeasureError):
+        measure.mean_over(t, y, 0.1e-6, 0.9e-6)
+    with pytest.raises(MeasureError):
+        measure.mean_over(t, np.ones_like(t), float("nan"), 0.9e-6)
+
+
+def test_first_rise_with_nan_fails():
+    t = np.linspace(0, 10, 101)
+    y = np.where(t > 5, 1.0, 0.0)
+    y[20] = np.inf
+    with pytest.raises(MeasureError):
+        measure.first_rise(t, y, 0.5, 0.0)
+    with pytest.raises(MeasureError):
+        measure.first_rise(t, np.where(t > 5, 1.0, 0.0), float("nan"), 0.0)
+
+
+def test_read_columns_of_one_point():
+    path = CASES / "wrdata_dc_one_point.txt"
+    data = measure.read_columns(path, 2, least=1)
+    assert data.shape == (1, 2) and data[0, 1] == pytest.approx(-5.9619188326e-06)
+    with pytest.raises(MeasureError):
+        measure.read_columns(path, 2)

@@ -7,7 +7,7 @@ import pytest
 from leeward import bench
 from leeward.model import (BOLTZMANN, KELVIN, Biquad, Filter, ModelError, Transconductor, corner_ratio,
                            fit_noise, fit_transconductor, spectrum_thd)
-from leeward.model_bench import BenchError, capacitor_sizes
+from leeward.model_bench import BenchError, capacitor_sizes, node_sums, source_resistance, spice_number
 
 GM = 20e-6
 
@@ -61,6 +61,24 @@ def test_offset_of_shifted_curve():
     coefficients = np.polynomial.Polynomial([-shift, 1]) ** 3 * (-0.3 * GM) + np.polynomial.Polynomial([-shift, 1]) * GM
     stage = Transconductor(coefficients.coef, 0.6)
     assert stage.offset == pytest.approx(shift, abs=1e-9)
+
+
+@pytest.mark.parametrize("coefficients", [[1e-3, GM], [1e-6, GM, 1.0], [-0.01 * GM, GM, -GM / 0.02]])
+def test_offset_outside_the_fit_or_not_finite_fails(coefficients):
+    # a zero 50 V away, no zero at all, and a first Newton step onto a flat slope
+    with pytest.raises(ModelError):
+        Transconductor(coefficients, 0.6).offset
+
+
+def test_output_offset_takes_input_and_feedback_apart():
+    # node 1 balances: GM (v2 - 2 mV) = 1.5 GM (0 - 1 mV), so v2 = 2 mV - 1.5 mV
+    feedback = Transconductor([-2e-3 * GM, GM], 0.6)
+    source = Transconductor([-1.5 * GM * 1e-3, 1.5 * GM], 0.6)
+    filt = Filter(input=source, feedback=feedback, forward=linear(), damping=linear(),
+                  c1=18e-12, c2=9e-12, source_resistance=0.0, temperature=27.0)
+    assert filt.output_offset() == pytest.approx(0.5e-3, rel=1e-9)
+    filt.input, filt.feedback = feedback, source
+    assert filt.output_offset() == pytest.approx((-2e-3 * GM / (1.5 * GM)) + 1e-3, rel=1e-9)
 
 
 def test_fit_recovers_polynomial():
@@ -164,6 +182,22 @@ def test_flicker_noise_integral():
     assert filt.output_noise(low=10.0, high=1e4) == pytest.approx(expected, rel=1e-3)
 
 
+@pytest.mark.parametrize("place", ["input", "feedback", "forward", "damping"])
+def test_each_place_passes_its_own_noise(place):
+    # input and feedback noise reach the output like the signal; forward and damping noise
+    # only through node 2, which falls to zero at DC and to GM/(2 pi f C2) far above the corner
+    white = (50e-9) ** 2
+    filt = butterworth(linear(), **{name: linear() for name in ("feedback", "forward", "damping")})
+    setattr(filt, place, linear(white))
+    low, high = filt.noise_density([1.0, 100e6])
+    if place in ("input", "feedback"):
+        assert low == pytest.approx(white, rel=1e-6)
+        assert high == pytest.approx(white * (GM / (2 * math.pi * 100e6) ** 2 / (18e-12 * 9e-12)) ** 2, rel=1e-3)
+    else:
+        assert low == pytest.approx(white * (2 * math.pi * 18e-12 / GM) ** 2, rel=1e-3)
+        assert high == pytest.approx(white * (GM / (2 * math.pi * 100e6 * 9e-12)) ** 2, rel=1e-3)
+
+
 def test_dynamic_range_of_known_cubic():
     # static HD3 of a pure cubic is (|a3| A^2/4) / (GM - 3|a3| A^2/4), passed on at |H(3f)/H(f)|
     a3 = -0.4 * GM
@@ -207,3 +241,37 @@ def test_capacitor_sizes_refuse_a_changed_integrator(tmp_path):
     integrator.write_text(integrator.read_text().replace("xcgn xn vss", "xcgn xn vdd"))
     with pytest.raises(BenchError):
         capacitor_sizes(tmp_path)
+
+
+def test_node_sums_count_each_capacitor_once():
+    c1, c2 = node_sums({"float1": 10e-12, "ground1": 4e-12, "float2": 3e-12, "ground2": 2e-12, "load": 6e-12})
+    assert c1 == pytest.approx(22e-12)
+    assert c2 == pytest.approx(6e-12 + 1e-12 + 3e-12)
+
+
+# Source resistance of the fixture
+
+def test_source_resistance_from_the_fixture(tmp_path):
+    assert source_resistance() == pytest.approx(2e3)
+    (tmp_path / "benches").mkdir()
+    fixture = (bench.ROOT / "benches" / "supply_fixture.inc").read_text()
+    (tmp_path / "benches" / "supply_fixture.inc").write_text(fixture.replace("rsn sn inn 1k", "rsn sn inn 1.5k"))
+    assert source_resistance(tmp_path) == pytest.approx(2.5e3)
+
+
+@pytest.mark.parametrize("old, new", [("rsn sn inn 1k", "* no resistor"), ("rsp sp inp 1k", "rsp sp inp 1kohm"),
+                                      ("rsn sn inn 1k", "rsn sn inn 1k\nrsn sn inn 1k")])
+def test_source_resistance_of_changed_fixture_fails(tmp_path, old, new):
+    (tmp_path / "benches").mkdir()
+    fixture = (bench.ROOT / "benches" / "supply_fixture.inc").read_text()
+    assert old in fixture
+    (tmp_path / "benches" / "supply_fixture.inc").write_text(fixture.replace(old, new))
+    with pytest.raises(BenchError):
+        source_resistance(tmp_path)
+
+
+def test_spice_numbers():
+    assert [spice_number(text) for text in ("1k", "2.5Meg", "31.6", "1e3", "10m", ".5u")] == \
+        pytest.approx([1e3, 2.5e6, 31.6, 1e3, 1e-2, 5e-7])
+    with pytest.raises(BenchError):
+        spice_number("1 k")
