@@ -1,12 +1,12 @@
 leeward_gm func: wake-up, then a 25 kHz tone and a 2.5 MHz ripple tone
 
 * parameters
+* The clock is needed only while the macro wakes, so it stops a few cycles after ready
+* (8.62 us after en), and the tones are measured over one period of 25 kHz from 10 us after en.
 .param code=4
-.param en_at=1u
-
-* The clock is needed only while the macro wakes, so it stops 12 us after en rises, well after
-* ready (9.6 us). Its edges set most of the time steps, and the wake bench keeps it running.
-.param clock_cycles=130
+.param en_at=0.5u
+.param clock_cycles=95
+.csparam counting_until={en_at+9.2u}
 
 * fixture and DUT
 .include macro_fixture.inc
@@ -20,16 +20,19 @@ vsn sn tonen sin(0 -50m 25k)
 vtonen tonen cm sin(0 -25m 2.5meg)
 
 * step control
-* The default chgtol (10 fC) is more than a flop's inner node holds, so 5 ns steps
-* skipped the flops' transitions and the counter miscounted. At 0.1 fC the step
-* control follows them, and the wake-up timing agrees with a 0.1 ns-step run.
-.option chgtol=1e-16
+* As in the wake bench, the counter needs a chgtol of 1 fC, which is held until the clock has
+* stopped. The deck's own tran card is run so that the option changed at the pause takes effect.
+.tran 20n 50.6u 0 20n
 
 * control
 .control
-set num_threads=1
 save v(outp) v(outn) v(sp) v(sn) v(ready)
-tran 5n 54u 0 5n
+option chgtol=1e-15
+stop when time > $&counting_until
+run
+option chgtol=1e-14
+delete all
+resume
 let vout = v(outp) - v(outn)
 let vin = v(sp) - v(sn)
 wrdata func.txt vout vin v(ready)

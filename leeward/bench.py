@@ -32,7 +32,7 @@ set ngbehavior=hsa
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 CODE_PARAM = re.compile(r"^\.param\s+code\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
 CODE_LIST = re.compile(r"^set codes = \(.*\)\s*$", re.MULTILINE)
-ERROR = re.compile(r"^(error|.*\berror:|.*timestep too small|.*singular matrix|.*no convergence)", re.IGNORECASE)
+ERROR = re.compile(r"^(error|.*\berror:|.*timestep too small|.*singular matrix|.*no convergence|.*too many iterations)", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -91,6 +91,24 @@ def set_param(deck, name, value):
     return pattern.sub(".param %s=%.9g" % (name, value), deck)
 
 
+PAUSE = re.compile(r"^\d+ : condition met: stop\b")
+
+
+def log_lines(text):
+    """Lines of an ngspice log without the status that each planned pause prints.
+
+    At a pause ngspice reports the last status of the analysis, which after the operating
+    point's gmin stepping reads as too many iterations although the run goes on.
+    """
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    kept = []
+    for index, line in enumerate(lines):
+        if line.startswith("doAnalyses:") and index and PAUSE.match(lines[index - 1]):
+            continue
+        kept.append(line)
+    return kept
+
+
 def simulate(deck, folder, name):
     """Run one ngspice deck in its own folder and return that folder."""
     run = folder / name
@@ -100,7 +118,7 @@ def simulate(deck, folder, name):
     with open(run / "ngspice.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
     text = (run / "ngspice.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if ERROR.match(line.strip())]
+    errors = [line for line in log_lines(text) if ERROR.match(line)]
     if result.returncode != 0 or errors:
         raise BenchError("ngspice failed in %s (exit %d): %s" % (run, result.returncode, "; ".join(errors[:3])))
     return run
@@ -233,8 +251,8 @@ def thd(header, netlist, folder):
     report([("thd_dbc", value), ("cm_shift_mv", shift * 1e3), ("code", code)])
 
 
-EN_AT = 5e-6
-WAKE_STOP = 19e-6
+EN_AT = 2.5e-6
+WAKE_STOP = 14.5e-6
 CLOCK_PERIOD = 100e-9
 
 
@@ -248,6 +266,7 @@ def wake_figures(data, vdd, en_at=EN_AT, stop=WAKE_STOP):
     ready_at = measure.first_rise(t, ready, vdd / 2, en_at)
     if np.any(ready[t > ready_at + 50e-9] < vdd / 2):
         raise MeasureError("ready fell again after it rose")
+    measure.check_ready_plan(ready_at, en_at, CLOCK_PERIOD)
     settle, _ = measure.settling_time(t, vout, en_at, band=0.01, final_from=stop - 2e-6)
 
     # active: 10 clock periods, well after ready
@@ -260,7 +279,7 @@ def wake_figures(data, vdd, en_at=EN_AT, stop=WAKE_STOP):
 
 def wake(header, netlist, folder, vdd):
     code = best(header, netlist, folder)
-    run = simulate(compose("wake.sp", code, header, netlist), folder, "wake")
+    run = simulate(set_param(compose("wake.sp", code, header, netlist), "en_at", EN_AT), folder, "wake")
     report(wake_figures(record(run, "wake.txt", 6, stop=WAKE_STOP), vdd) + [("code", code)])
 
 
@@ -298,7 +317,8 @@ def start(header, netlist, folder, vdd):
 
 def func(header, netlist, folder, vdd):
     code = best(header, netlist, folder)
-    post.func(simulate(compose("func.sp", code, header, netlist), folder, "func"), vdd)
+    deck = set_param(compose("func.sp", code, header, netlist), "en_at", post.FUNC_EN_AT)
+    post.func(simulate(deck, folder, "func"), vdd)
     report([("code", code)])
 
 

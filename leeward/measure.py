@@ -229,6 +229,18 @@ def first_rise(t, y, level, after):
     return float(t[i] + (level - y[i]) / (y[i + 1] - y[i]) * (t[i + 1] - t[i]))
 
 
+def check_ready_plan(ready_at, en_at, period=100e-9, earliest=85.5, latest=86.5):
+    """Fail unless ready rose on its planned clock edge, 85.5 to 86.5 periods after en.
+
+    bias_en rises on the second falling edge after en and ready on the 85th rising edge after
+    bias_en, so a counter that missed or added a count puts ready a whole period off.
+    """
+    periods = (ready_at - en_at) / period
+    if not earliest <= periods <= latest:
+        raise MeasureError("ready rose %.2f clock periods after en, off its plan of %g to %g"
+                           % (periods, earliest, latest))
+
+
 def read_columns(path, columns, least=2):
     """Numeric columns of an ngspice wrdata file, as a 2-D array (one row per point)."""
     rows = []

@@ -15,7 +15,9 @@ CONTRIBUTORS = 8
 
 TONE = 25e3
 RIPPLE = 2.5e6
-FUNC_WINDOW = (13e-6, 53e-6)
+FUNC_EN_AT = 0.5e-6
+FUNC_WINDOW = (10.5e-6, 50.5e-6)
+FUNC_STOP = 50.6e-6
 
 BIAS_RISE = 2e-6
 BIAS_FALL = 6e-6
@@ -50,10 +52,13 @@ def noise(folder):
 def func(folder, vdd):
     data = measure.read_columns(folder / "func.txt", 6)
     t, vout, vin, ready = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    if t[-1] < FUNC_STOP * (1 - 1e-6):
+        raise MeasureError("func.txt ends at %.4g s, before %.4g s" % (t[-1], FUNC_STOP))
     start, stop = FUNC_WINDOW
     ready_at = measure.first_rise(t, ready, vdd / 2, 0.0)
     if ready_at > start - 1e-6 or np.any(ready[t > ready_at + 50e-9] < vdd / 2):
         raise MeasureError("ready was not high through the window")
+    measure.check_ready_plan(ready_at, FUNC_EN_AT)
     periods = (stop - start) * TONE
     harmonics = [1, round(RIPPLE / TONE)]
     out_tone, out_ripple = measure.tone_amplitudes(t, vout, start, TONE, periods, harmonics, points=8192)

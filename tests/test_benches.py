@@ -48,7 +48,7 @@ def test_missing_noise_raw_fails(tmp_path):
 
 
 def write_func(folder, gain, ripple_gain, ready_at):
-    t = uneven_time(54e-6, 60000)
+    t = uneven_time(50.6e-6, 60000)
     tone = 0.1 * np.sin(2 * np.pi * 25e3 * t)
     ripple = 0.05 * np.sin(2 * np.pi * 2.5e6 * t)
     vin = tone + ripple
@@ -58,7 +58,7 @@ def write_func(folder, gain, ripple_gain, ready_at):
 
 
 def test_func_of_known_filter(tmp_path, capsys):
-    write_func(tmp_path, 0.9, 0.009, 10e-6)
+    write_func(tmp_path, 0.9, 0.009, 9.12e-6)
     post.func(tmp_path, 1.8)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["gain_db"]) == pytest.approx(20 * math.log10(0.9), abs=0.01)
@@ -66,7 +66,7 @@ def test_func_of_known_filter(tmp_path, capsys):
 
 
 def test_func_ripple_louder_than_tone(tmp_path, capsys):
-    write_func(tmp_path, 0.5, 1.0, 10e-6)
+    write_func(tmp_path, 0.5, 1.0, 9.12e-6)
     post.func(tmp_path, 1.8)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["gain_db"]) == pytest.approx(-6.02, abs=0.01)
@@ -74,13 +74,14 @@ def test_func_ripple_louder_than_tone(tmp_path, capsys):
 
 
 def test_func_without_ready_fails(tmp_path):
-    write_func(tmp_path, 0.9, 0.009, 60e-6)
+    write_func(tmp_path, 0.9, 0.009, 55e-6)
     with pytest.raises(MeasureError):
         post.func(tmp_path, 1.8)
 
 
-def test_func_with_late_ready_fails(tmp_path):
-    write_func(tmp_path, 0.9, 0.009, 12.5e-6)
+@pytest.mark.parametrize("ready_at", [9.02e-6, 9.22e-6, 9.7e-6])
+def test_func_with_ready_off_its_edge_fails(tmp_path, ready_at):
+    write_func(tmp_path, 0.9, 0.009, ready_at)
     with pytest.raises(MeasureError):
         post.func(tmp_path, 1.8)
 
@@ -312,13 +313,13 @@ def test_bias_garbled_record_fails(tmp_path):
 
 # wake bench figures
 
-def write_wake_record(en_at=bench.EN_AT, stop=bench.WAKE_STOP, ready_after=9.62e-6, tau=0.5e-6):
+def write_wake_record(en_at=bench.EN_AT, stop=bench.WAKE_STOP, ready_after=8.62e-6, tau=0.5e-6):
     """Record with distinct columns: a filter step, a supply current by phase, and ready."""
     t = uneven_time(stop, 40000)
     release = en_at + 2.3e-6
     vout = np.where(t < release, 0.0, 0.1 * (1 - np.exp(-(t - release) / tau)))
     clock = 0.05e-6 * np.sin(2 * np.pi * 10e6 * (t - 20e-9))
-    idd = np.select([t < en_at - 2.5e-6, t < en_at, t < en_at + ready_after + 1e-6],
+    idd = np.select([t < en_at - 2.1e-6, t < en_at, t < en_at + ready_after + 0.5e-6],
                     [5e-6, 0.2e-6 + clock, 150e-6], 180e-6 + 10 * clock)
     ready = np.where(t > en_at + ready_after, 1.8, 0.0)
     return np.column_stack([t, vout, t, idd, t, ready])
@@ -327,7 +328,7 @@ def write_wake_record(en_at=bench.EN_AT, stop=bench.WAKE_STOP, ready_after=9.62e
 def test_wake_figures_of_known_record():
     figures = dict(bench.wake_figures(write_wake_record(), 1.8))
     assert figures["settle_us"] == pytest.approx(2.3 + 0.5 * math.log(100), abs=0.01)
-    assert figures["ready_us"] == pytest.approx(9.62, abs=0.005)
+    assert figures["ready_us"] == pytest.approx(8.62, abs=0.005)
     assert figures["idd_off_ua"] == pytest.approx(0.2, rel=2e-3)
     assert figures["idd_active_ua"] == pytest.approx(180, rel=1e-4)
 
@@ -342,9 +343,14 @@ def test_wake_figures_with_swapped_columns_fail(order):
     assert any(figures[name] != pytest.approx(known[name], rel=1e-3) for name in known)
 
 
-def test_wake_without_ready_or_with_late_ready_fails():
+@pytest.mark.parametrize("ready_after", [8.52e-6, 8.72e-6, 20e-6])
+def test_wake_with_ready_off_its_clock_edge_fails(ready_after):
+    # one count missed or added moves ready by a whole clock period
     with pytest.raises(MeasureError):
-        bench.wake_figures(write_wake_record(ready_after=20e-6), 1.8)
+        bench.wake_figures(write_wake_record(ready_after=ready_after), 1.8)
+
+
+def test_wake_with_ready_falling_again_fails():
     data = write_wake_record()
     data[-100:, 5] = 0.0
     with pytest.raises(MeasureError):
@@ -424,3 +430,13 @@ def test_trim_reports_the_best_code_and_the_mid_code(monkeypatch, capsys, expect
     assert int(figures["code"]) == expected
     assert float(figures["fc_trimmed_khz"]) == pytest.approx(250.0)
     assert float(figures["fc_untrimmed_khz"]) == pytest.approx(250 + 30 * (4 - expected))
+
+
+# ngspice logs
+
+def test_pause_status_is_not_an_error_but_a_failed_step_is():
+    paused = "5 : condition met: stop  when time > 2.4e-06\ndoAnalyses: Too many iterations without convergence\n\nrun simulation interrupted\n"
+    assert not any(bench.ERROR.match(line) for line in bench.log_lines(paused))
+    failed = "doAnalyses: Too many iterations without convergence\n\nrun simulation interrupted\n"
+    assert any(bench.ERROR.match(line) for line in bench.log_lines(failed))
+    assert any(bench.ERROR.match(line) for line in bench.log_lines("Error: no such vector vout\n"))
