@@ -21,8 +21,9 @@ vtonen tonen cm sin(0 -25m 2.5meg)
 
 * step control
 * As in the wake bench, the counter needs a chgtol of 1 fC, which is held until the clock has
-* stopped. The deck's own tran card is run so that the option changed at the pause takes effect.
-.tran 20n 50.6u 0 20n
+* stopped, and the deck's own tran card is run so that the option changed at the pause takes
+* effect. The maximum step stays at 10 ns, because with 20 ns steps the counter lost counts.
+.tran 10n 50.6u 0 10n
 
 * control
 .control

@@ -97,8 +97,8 @@ PAUSE = re.compile(r"^\d+ : condition met: stop\b")
 def log_lines(text):
     """Lines of an ngspice log without the status that each planned pause prints.
 
-    At a pause ngspice reports the last status of the analysis, which after the operating
-    point's gmin stepping reads as too many iterations although the run goes on.
+    At a pause ngspice prints a status, and on the first pause of the wake and func decks it reads
+    as too many iterations although the run goes on to the figures of a run without pauses.
     """
     lines = [line.strip() for line in text.splitlines() if line.strip()]
     kept = []
@@ -174,7 +174,7 @@ def quick_code(header, netlist, folder, template="trim.sp"):
     """Best code by measure.search_code, with the corner at each code run and the best code's run folder.
 
     It runs the template at the mid code, then at the code predicted from it and that code's
-    neighbours, which is two runs in place of eight codes for a bench that has many samples.
+    neighbours, which is two runs of four codes in place of eight codes for a bench with samples.
     """
     runs = {}
 
