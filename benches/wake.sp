@@ -6,7 +6,6 @@ leeward_gm wake: powered down with the clock running, then en rises with 100 mV 
 .param code=4
 .param en_at=2.5u
 .param clock_cycles=1000
-.csparam counting_from={en_at-0.1u}
 .csparam counting_until={en_at+8.8u}
 
 * fixture and DUT
@@ -18,24 +17,21 @@ vsp sp cm 50m
 vsn sn cm -50m
 
 * step control
-* The default chgtol (10 fC) is more than a flop's inner node holds, so the step control skipped
-* the flops' transitions and the counter miscounted. The run holds 0.1 fC while powered down,
-* where the current is below a nanoampere at tt and ss_cold, and 1 fC while the counter runs,
-* which gives the edges of a run at 0.1 fC and 2 ns steps within 0.5 ns. It pauses to change
-* chgtol, and the deck's own tran card is run because an option changed during a pause is not
-* applied to a run that the tran command started.
-.tran 10n 14.5u 0 10n
+* The default chgtol (10 fC) is more than a flop's inner node holds, so 5 ns steps skipped the
+* flops' transitions and the counter miscounted. At 0.1 fC and 2 ns steps the step control
+* follows them, and the edges agree with a 0.1 ns-step run. 1 fC with 10 ns steps was right at
+* tt but put ready 18 periods late at ff_hot, so the counter keeps 0.1 fC and 2 ns. Once ready
+* has risen only the clock pin's gate switches, and chgtol goes back to its default. The run
+* pauses there to change it, and the deck's own tran card is run because an option changed
+* during a pause is not applied to a run that the tran command started.
+.tran 2n 14.5u 0 2n
 
 * control
 .control
 save v(outp) v(outn) v(ready) i(vdd)
 option chgtol=1e-16
-stop when time > $&counting_from
-run
-option chgtol=1e-15
-delete all
 stop when time > $&counting_until
-resume
+run
 option chgtol=1e-14
 delete all
 resume
