@@ -1,9 +1,12 @@
 leeward_gm wake: powered down with the clock running, then en rises with 100 mV in
 
 * parameters
+* The powered-down current is taken over the 20 clock periods before en rises, and the
+* active current over 10 periods that end 0.5 us before the record.
 .param code=4
-.param en_at=5u
+.param en_at=2.5u
 .param clock_cycles=1000
+.csparam counting_until={en_at+8.8u}
 
 * fixture and DUT
 .include macro_fixture.inc
@@ -14,15 +17,24 @@ vsp sp cm 50m
 vsn sn cm -50m
 
 * step control
-* The default chgtol (10 fC) is more than a flop's inner node holds, so 5 ns steps
-* skipped the flops' transitions and the counter miscounted. At 0.1 fC the step
-* control follows them, and the wake-up timing agrees with a 0.1 ns-step run.
-.option chgtol=1e-16
+* The default chgtol (10 fC) is more than a flop's inner node holds, so 5 ns steps skipped the
+* flops' transitions and the counter miscounted. At 0.1 fC and 2 ns steps the step control
+* follows them, and the edges agree with a 0.1 ns-step run. 1 fC with 10 ns steps was right at
+* tt but put ready 18 periods late at ff_hot, so the counter keeps 0.1 fC and 2 ns. Once ready
+* has risen only the clock pin's gate switches, and chgtol goes back to its default. The run
+* pauses there to change it, and the deck's own tran card is run because an option changed
+* during a pause is not applied to a run that the tran command started.
+.tran 2n 14.5u 0 2n
 
 * control
 .control
 save v(outp) v(outn) v(ready) i(vdd)
-tran 2n 19u 0 2n
+option chgtol=1e-16
+stop when time > $&counting_until
+run
+option chgtol=1e-14
+delete all
+resume
 let vout = v(outp) - v(outn)
 let idd = -i(vdd)
 wrdata wake.txt vout idd v(ready)

@@ -1,4 +1,4 @@
-"""Figures from what a plain bench deck wrote in its run folder: noise, func, start and bias."""
+"""Figures from what a bench deck wrote in its run folder: noise, func, start and bias."""
 
 import os
 import sys
@@ -15,7 +15,9 @@ CONTRIBUTORS = 8
 
 TONE = 25e3
 RIPPLE = 2.5e6
-FUNC_WINDOW = (13e-6, 53e-6)
+FUNC_EN_AT = 0.5e-6
+FUNC_WINDOW = (10.5e-6, 50.5e-6)
+FUNC_STOP = 50.6e-6
 
 BIAS_RISE = 2e-6
 BIAS_FALL = 6e-6
@@ -50,10 +52,13 @@ def noise(folder):
 def func(folder, vdd):
     data = measure.read_columns(folder / "func.txt", 6)
     t, vout, vin, ready = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    if t[-1] < FUNC_STOP * (1 - 1e-6):
+        raise MeasureError("func.txt ends at %.4g s, before %.4g s" % (t[-1], FUNC_STOP))
     start, stop = FUNC_WINDOW
     ready_at = measure.first_rise(t, ready, vdd / 2, 0.0)
     if ready_at > start - 1e-6 or np.any(ready[t > ready_at + 50e-9] < vdd / 2):
         raise MeasureError("ready was not high through the window")
+    measure.check_ready_plan(ready_at, FUNC_EN_AT)
     periods = (stop - start) * TONE
     harmonics = [1, round(RIPPLE / TONE)]
     out_tone, out_ripple = measure.tone_amplitudes(t, vout, start, TONE, periods, harmonics, points=8192)
@@ -106,7 +111,7 @@ def bias_record(path):
     return t, dict(zip(BIAS_COLUMNS, data[:, 1::2].T))
 
 
-def bias(folder):
+def bias(folder, vdd):
     """Unit current, line settling and powered-down figures of the bias bench at codes 7 and 0."""
     units = {}
     errors = []
@@ -154,24 +159,17 @@ def bias(folder):
     print("settle_us = %.6g" % (max(settle) * 1e6))
     print("idd_off_ua = %.6g" % (max(idd_off) * 1e6))
     print("iref_off_v = %.6g" % min(iref_off))
+    print("iref_off_drop_mv = %.6g" % ((vdd - min(iref_off)) * 1e3))
     print("line_off_mv = %.6g" % (max(stray) * 1e3))
     print("switch_margin_mv = %.6g" % (min(margin) * 1e3))
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("noise", "func", "start", "bias"):
-        print("usage: python3 -m leeward.post noise|func|start|bias", file=sys.stderr)
+    if len(argv) != 2 or argv[1] != "bias":
+        print("usage: python3 -m leeward.post bias", file=sys.stderr)
         return 2
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        if argv[1] == "noise":
-            noise(folder)
-        elif argv[1] == "func":
-            func(folder, float(os.environ["SIGNOFF_VDD"]))
-        elif argv[1] == "start":
-            start(folder, float(os.environ["SIGNOFF_VDD"]))
-        else:
-            bias(folder)
+        bias(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
     except (MeasureError, KeyError, ValueError, OSError) as error:
         print("post failed: %s" % error, file=sys.stderr)
         return 1
