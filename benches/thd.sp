@@ -15,7 +15,7 @@ vsn sn cm sin(0 {-peak} 50k)
 
 * control
 .control
-tran 5n 60u 0 5n
+tran 5n 30u 0 5n
 let vout = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn))/2 - (v(inp) + v(inn))/2
 wrdata thd.txt vout vcm

@@ -193,6 +193,24 @@ clock is only needed while the macro wakes, so ``func`` now stops it 12 us after
 after ``ready``. The ``wake`` bench keeps it running, and its idd_active is taken with the clock
 running after ``ready``.
 
+**Step control in the wake and func transients.** Both transients keep 0.1 fC of chgtol and their
+2 ns (wake) and 5 ns (func) steps only while the counter runs, then pause and go back to the
+default chgtol. Options changed during a pause are ignored after a ``tran`` command, but they take
+effect when the deck has its own ``.tran`` card and the control block calls ``run`` (on a small RC
+deck the points after the pause went from 2354 to 2303, and in the wake run from 50 to 33 per
+clock period after ready). The first pause makes ngspice print "Too many iterations without
+convergence" as a status line, and the run then goes on to the same figures as a run without a
+pause, so the bench ignores that line only right after a planned pause. Looser settings while the
+counter runs failed. 1 fC with 10 ns steps gave the same edges as the 0.1 fC run at tt (bias_en,
+pre and ready within 0.6 ns, every edge compared) and at ss_cold, but put ready 18 periods late at
+ff_hot. A 20 ns step in func, even at 0.1 fC, put pre on the 23rd rising edge and ready never
+rose. Both benches now fail unless ready rises on its planned clock edge, so a miscount can no
+longer pass. These runs were ``signoff sim`` runs of the two benches on the extracted gm_cell.
+
+**idd_off below a nanoampere.** A looser chgtol before en gave 2.26 nA against 1.31 nA at tt, so
+the powered-down lead-in keeps 0.1 fC. At ff_hot, where the row applies, the figure agrees with
+the release to 0.05%.
+
 Layout
 ------
 

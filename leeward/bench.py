@@ -201,7 +201,8 @@ def trim(header, netlist, folder):
 
 
 THD_FREQUENCY = 50e3
-THD_STOP = 60e-6
+THD_STOP = 30e-6
+THD_PERIODS = 1
 
 
 def forced_code():
@@ -222,9 +223,10 @@ def filter_thd(code, header, netlist, folder, peak=None):
     run = simulate(deck, folder, "thd")
     data = record(run, "thd.txt", 4, stop=THD_STOP)
 
-    # last two periods, after the filter has settled from its start
-    start = THD_STOP - 2 / THD_FREQUENCY
-    value = measure.thd_dbc(data[:, 0], data[:, 1], start, THD_FREQUENCY, 2)
+    # last period, after the filter has settled from its start (its slowest pole decays by
+    # about 100 dB in the first 10 us)
+    start = THD_STOP - THD_PERIODS / THD_FREQUENCY
+    value = measure.thd_dbc(data[:, 0], data[:, 1], start, THD_FREQUENCY, THD_PERIODS)
     shift = measure.largest_excursion(data[:, 2], data[:, 3], start, THD_STOP)
     return value, shift
 

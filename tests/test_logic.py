@@ -162,6 +162,14 @@ def test_rtl_passes_and_planted_late_ready_fails(tmp_path):
     assert any("ready rose at rising edge 86 after BIAS, planned at 85" in line for line in faulty[0][3])
 
 
+def test_reset_check_fails_on_ready_without_isolation(tmp_path):
+    rtl = patched_rtl(tmp_path / "copy", "ready_not_isolated.patch")
+    assert "assign ready = core_ready;" in rtl.read_text()
+    faulty = logic.run(tmp_path / "fault", rtl=rtl, gates=False, cases=[(250e3, 0.707, 11)])
+    assert faulty[0][2] > 0
+    assert any("unknown output after en fell" in line for line in faulty[0][3])
+
+
 MISSED_FIRST_STAGE = ("listed miss: the bench passes the ready isolation gate on the first synchroniser stage, "
                       "because the core is held in reset whenever only that stage is high")
 

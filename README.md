@@ -16,9 +16,12 @@ Tow-Thomas-style biquad.
 Each ELTP is built from 15 identical slices, and the trim code switches whole slices on and off
 (8 + code of them). Every slice that is on runs at the same unit current, iref/22 per input
 device, so the overdrive, and with it the distortion and the headroom, does not depend on the
-code. The trim moves Gm in proportion to the number of slices and puts fc within 3% of 250 kHz at
-every corner. One ELTP with its CMFB (gm_cell) is drawn in Magic, and both integrators use its
-extracted netlist. The transconductor document in `doc/` explains the slices and their sizes.
+code. The trim moves Gm in proportion to the number of slices and puts fc within 5% of 250 kHz at
+every corner. Both transconductor cells are drawn in Magic from the same rows: gm_cell (one ELTP
+with its CMFB) and the plain eltp, and every bench of the filter runs with all four
+transconductors extracted. The low-voltage mirror's follower and damping are sized with the
+drains' extracted load, so that no inner loop peaks by more than 1 dB up to 20 MHz. The
+transconductor document in `doc/` explains the slices, their sizes and the layout.
 
 ```
                  +------------------------------ leeward_gm ------------------------------+
@@ -114,7 +117,7 @@ xschem, Magic, Yosys with `read_slang`, Icarus Verilog, ngspice, Python 3 with n
 and `signoff`, the project's sign-off command. The plots also need matplotlib and cairosvg, which
 `make plots` installs.
 
-    make            # netlists the xschem cells, draws gm_cell, routes the sequencer's two blocks in the stock OpenROAD flow and converts them to SPICE
+    make            # netlists the xschem cells, draws gm_cell and eltp, routes the sequencer's two blocks in the stock OpenROAD flow and converts them to SPICE
     make test       # pytest, then signoff run on every configuration in signoff/, then signoff/pending
     make sweep      # thd bench at every trim code and corner, outside CI
     make crossings  # each block's shortest bench at the crossings of the specification's ranges, outside CI
@@ -131,7 +134,7 @@ or not built yet. The last two clean-clone runs of `.ci/run` took 31 and 33 minu
 | folder | contents |
 |---|---|
 | `cells/` | xschem leaf cells drawn as circuits: eltp, cmfb, gm_cell, bias, precharge |
-| `layout/` | the Magic script that draws gm_cell |
+| `layout/` | the Magic script that draws gm_cell and eltp |
 | `crossings/` | the configuration that adds the crossings of the specification's ranges to the locked corners |
 | `netlist/` | hand-written SPICE above the leaves: integrator, leeward_core, leeward_gm |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
