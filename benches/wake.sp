@@ -17,19 +17,20 @@ vsp sp cm 50m
 vsn sn cm -50m
 
 * step control
-* The default chgtol (10 fC) is more than a flop's inner node holds, so 5 ns steps skipped the
-* flops' transitions and the counter miscounted. At 0.1 fC and 2 ns steps the step control
-* follows them, and the edges agree with a 0.1 ns-step run. 1 fC with 10 ns steps was right at
-* tt but put ready 18 periods late at ff_hot, so the counter keeps 0.1 fC and 2 ns. Once ready
+* The default chgtol (10 fC) is more than a flop's inner node holds, so the step control skipped
+* the flops' transitions and the counter miscounted. While powered down and counting the run holds
+* 0.3 fC with 5 ns steps. That kept ready on its planned clock edge at all five corners, and its
+* figures agreed with 0.1 fC and 2 ns steps at ff_hot and ss_hot (ready to 0.1 ns), while 1 fC with
+* 10 ns steps put ready 18 periods late at ff_hot. Once ready
 * has risen only the clock pin's gate switches, and chgtol goes back to its default. The run
 * pauses there to change it, and the deck's own tran card is run because an option changed
 * during a pause is not applied to a run that the tran command started.
-.tran 2n 14.5u 0 2n
+.tran 5n 13.5u 0 5n
 
 * control
 .control
 save v(outp) v(outn) v(ready) i(vdd)
-option chgtol=1e-16
+option chgtol=3e-16
 stop when time > $&counting_until
 run
 option chgtol=1e-14

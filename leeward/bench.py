@@ -254,7 +254,7 @@ def thd(header, netlist, folder):
 
 
 EN_AT = 2.5e-6
-WAKE_STOP = 14.5e-6
+WAKE_STOP = 13.5e-6
 CLOCK_PERIOD = 100e-9
 
 

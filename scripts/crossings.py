@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/leeward_gm.toml"
 CROSSINGS = ["tt_hot", "sf_cold", "fs_cold", "ff_hot_low", "ff_hot_rhigh", "ss_cold_rlow", "ss_hot_rlow",
              "ff_cold_rhigh"]
-BENCHES = ["gm_cell", "bias", "trim", "thd", "start", "wake"]
+BENCHES = ["gm_cell", "bias", "trim", "thd", "stab", "start", "wake"]
 ROW = re.compile(r"^row (\S+), (met|missed)\b.*?: (.*) at (\S+)$")
 LIMITS = ROOT / "signoff" / "leeward_gm.limits.toml"
 

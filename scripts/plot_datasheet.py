@@ -14,10 +14,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from leeward import bench  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold"]
-EN_AT = 5e-6
-CODE = re.compile(r"^code = (\d+)\s*$", re.MULTILINE)
+CODE = re.compile(r"^code (\d+): least stopband rejection", re.MULTILINE)
 
 
 class PlotError(RuntimeError):
@@ -25,26 +27,28 @@ class PlotError(RuntimeError):
 
 
 def best_code_response(folder):
-    """AC response at the code that the trim bench picked in that run folder."""
+    """Differential AC response, 1 kHz to 100 MHz, at the code that the stopband bench picked."""
     log = folder / "command.log"
     if not log.is_file():
         raise PlotError("%s is missing; run make test first" % log)
     found = CODE.findall(log.read_text())
     if len(found) != 1:
         raise PlotError("%s does not name one trim code" % log)
-    data = np.loadtxt(folder / ("trim_code%s" % found[0]) / "ac.txt")
-    return int(found[0]), data[:, 0], data[:, 1] + 1j * data[:, 2]
+    data = np.loadtxt(folder / "stopband" / "differential.txt")
+    outp, outn = data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
+    return int(found[0]), data[:, 0], outp - outn
 
 
 def frequency_response(signoff, out):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
-        code, frequency, gain = best_code_response(signoff / "spec" / "trim" / corner)
+        code, frequency, gain = best_code_response(signoff / "spec" / "stopband" / corner)
         axes.semilogx(frequency, 20 * np.log10(np.abs(gain)), label="%s, code %d" % (corner, code))
     axes.axhline(-3.01, color="grey", linewidth=0.6, linestyle=":")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain (dB)")
-    axes.set_ylim(-70, 3)
+    axes.axhline(-40, color="grey", linewidth=0.6, linestyle="--")
+    axes.set_ylim(-90, 3)
     axes.set_title("Frequency response at the best trim code")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
@@ -62,7 +66,7 @@ def linearity(csv, out):
         raise PlotError("%s holds too few points" % csv)
     figure, axes = plt.subplots(figsize=(6, 3.6))
     axes.plot(*zip(*model), "-", label="model")
-    axes.plot(*zip(*transistors), "o", label="transistors, extracted gm_cell")
+    axes.plot(*zip(*transistors), "o", label="transistors, extracted gm_cell and eltp")
     axes.axhline(-40, color="grey", linewidth=0.6, linestyle=":")
     axes.set_xlabel("input amplitude (mVpp differential)")
     axes.set_ylabel("THD at 50 kHz (dBc)")
@@ -78,7 +82,7 @@ def wake(signoff, out):
     if not path.is_file():
         raise PlotError("%s is missing; run make test first" % path)
     data = np.loadtxt(path)
-    time, vout, ready = (data[:, 0] - EN_AT) * 1e6, data[:, 1] * 1e3, data[:, 5]
+    time, vout, ready = (data[:, 0] - bench.EN_AT) * 1e6, data[:, 1] * 1e3, data[:, 5]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), height_ratios=[3, 1])
     top.plot(time, vout)
     top.set_ylabel("output (mV differential)")
