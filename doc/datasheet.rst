@@ -366,11 +366,29 @@ Frequency response
 .. image:: frequency_response.png
    :width: 70%
 
-The plot shows the ``trim`` bench's AC response at each corner's best code in the CI run. Above
-the corner the response falls at 40 dB a decade to a minimum of -50 to -62 dB near 4 to 5 MHz,
-and then rises to a peak near 6.7 MHz, -42.7 dB at tt and -38.5 dB at ss_hot. The 2.5 MHz
-ripple is rejected by 35.2 dB at worst (``func`` bench, ff_cold). The cause of the 6.7 MHz peak
-has not been traced yet, and the response above 10 MHz was not simulated.
+The plot shows the ``stopband`` bench's differential AC response from 1 kHz to 100 MHz at each
+corner's best code in the CI run, with all four transconductors extracted. Above the corner the
+response falls at 40 dB a decade. Near 4 MHz the feed-forward of the input through node 2's CMFB
+reference cancels part of the main path, and above 10 MHz the same path sets a floor. The
+``stopband`` row asks for at least 40 dB of rejection against the passband at every frequency
+from 3 to 100 MHz. The CI run gives STOPBAND_WORST at worst (STOPBAND_WHERE). In the release,
+before the inner loops were damped for their extracted load, the response peaked at -41.5 dB at
+7.08 MHz at tt and -38.3 dB at 6.68 MHz at ss_hot.
+
+The same bench drives the input common mode and the supply in turn and prints how much of each
+reaches the differential output from 100 kHz to 10 MHz. No row limits these figures, and they
+are given for integration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stopband, least from 3 to 100 MHz
+     - Input common mode to differential output, least rejection
+     - Supply to differential output, least rejection
+SUPPLY_TABLE
+
+SUPPLY_SAMPLES
 
 The ``trim`` bench of the CI run, with the extracted gm_cell, gives the corner frequency at every
 code. Each code adds one slice of 15 to every transconductor, about 9% of 250 kHz.
@@ -438,13 +456,16 @@ Corner frequency in kHz; the best code at each corner is in bold.
 Layout
 ------
 
-gm_cell is drawn in Magic and measures 266 x 179 um. Its four input devices, its tails and its
-mirrors are placed in common centroid with dummies at the ends. It passes DRC in KLayout and
-Magic and LVS in netgen, and its extraction (capacitance only) is simulated in every filter
-bench. The rest of the macro is not drawn yet.
+Both transconductor cells are drawn in Magic from the same rows: gm_cell (one ELTP with its
+common-mode amplifier, 278 x 248 um) and the plain eltp (269 x 216 um). Their input devices,
+tails and mirrors are placed in common centroid with dummies at the ends. Both pass DRC in the
+kit's KLayout deck and in Magic's full rules, and LVS in netgen, and their extractions
+(capacitance only) are simulated in every filter bench. Neither DRC run checks antennas, and
+the density rules are not run, because neither cell is a finished tile. The rest of the macro is
+not drawn yet.
 
 .. image:: gm_cell_layout.png
-   :width: 70%
+   :width: 90%
 
 The plots in this document are drawn by ``scripts/plot_datasheet.py`` (``make plots``) from the
 records of the CI run and of ``make linearity``, and the layout picture by ``make picture``.

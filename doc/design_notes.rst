@@ -1014,6 +1014,14 @@ in a scratch copy, not adopted):
      - fc at the best code within 3.4% at ff_cold, ff_hot, ss_cold and ss_hot; the layout would
        have to be redrawn and the extraction costs about 0.2 dB, so the margin on the drawn cell
        would be near zero
+   * - 4 (built)
+     - the redrawn gm_cell and eltp with the inner loops damped for their extracted load, both
+       extracted in the filter
+     - -49.10 dBc (``signoff sim ... thd --corner tt``, extracted gm_cell and eltp, 30 us record)
+     - none; the heavier damping and the extracted eltp cost about 0.3 dB against attempt 1
 
-The stretch row gates nothing. Attempt 3 is the candidate for the next revision of the drawn
-cell, together with a larger PMOS mirror for offset margin.
+The stretch row gates nothing. The redraw of this revision went to the inner loops, the track
+order and the common-centroid mirror, and attempt 3's sizes were not drawn, because they change
+every input finger and tail of both cells and would have to be checked again against the
+inner-loop and stopband rows. Attempt 3 stays the candidate for the next redraw, together with a
+larger PMOS mirror for offset margin (offset sigma is now 3.92 mV at tt in a 50-sample run).

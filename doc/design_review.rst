@@ -341,14 +341,20 @@ reviewed again, because they change sizes and layout but not the architecture.
        mirror drains carry about 330 fF against a 5 fF estimate. The stopband reads -38.5 dB
        at 6.7 MHz there.
      - serious
-     - DR22_FIX
-     - DR22_COVER
+     - Each follower sinks six units (5.4 uA) and each mirror drain reaches its gate through a
+       7 pF MIM in series with 12 kOhm, sized on the extracted cell. drain1 and drain2 run in
+       short columns over the mirror (about 111 fF each, 327 and 334 fF before). eltp's wire
+       loads come from the extraction, and eltp is drawn and extracted too.
+     - ``inner_peaking`` row (``stab`` bench, at most 1 dB to 20 MHz, every transconductor,
+       codes 0, 7 and best, every corner) and ``stopband`` row (``stopband`` bench, at least
+       40 dB from 3 to 100 MHz), both on the extracted cells in the CI run
    * - DR-23
      - Node 2's CMFB reference feeds the input forward to the output. The path cancels the main
        one near 4 MHz and sets a floor near -52 dB above 10 MHz.
      - moderate
-     - DR23_FIX
-     - DR23_COVER
+     - Kept, because it buys about 4 dB at 2.5 MHz and its floor above 10 MHz stays more than
+       6 dB clear of the stopband row at every corner. The reasons are in the design notes.
+     - ``stopband`` row at every corner, which prints its worst frequency
    * - DR-24
      - gm_cell's CMFB gate tracks run outp, refp, outn, refn, so the references couple unequally
        to the outputs, and the PMOS mirror row is not in common centroid.
@@ -356,21 +362,26 @@ reviewed again, because they change sizes and layout but not the architecture.
      - Gate tracks refn, vss, outp, outn, vss, refp, port columns with the supplies between the
        references and the outputs, and the mirror devices split in halves about a common centre.
        Reference-to-output coupling fell from up to 26.7 fF to under 0.6 fF in the extraction.
-     - DR24_COVER
+     - ``cm_reject`` figure of the ``stopband`` bench (input common mode to differential
+       output, 100 kHz to 10 MHz) and the ``offset`` row
    * - DR-25
      - func, noise, offset and start ran at mid code, so ff_cold's rejection (35.2 dB) was
        taken at 378 kHz.
      - moderate
-     - DR25_FIX
-     - DR25_COVER
+     - func, noise, offset and start search the corner's best code as thd, wake and trim do.
+       offset searches from the mid code and its neighbours in each sample's own run.
+     - the benches themselves, which print the code they used
    * - DR-26
      - The midpoint loop's peaking, the bias bench and the iref pin's power-down level were
        printed or claimed but judged by no row.
      - moderate
-     - DR26_FIX
-     - DR26_COVER
+     - Rows for the inner loops (DR-22), the bias cell's unit current (within 2% of iref/11)
+       and the iref pin's level in power-down (at most 100 mV below vdd), at every corner.
+     - ``inner_peaking``, ``bias_unit_current`` and ``bias_iref_off`` rows
    * - DR-27
      - CI took 35 min and 3.2 CPU hours, 70% of it in the func and wake transients.
      - moderate
-     - DR27_FIX
-     - DR27_COVER
+     - The counter's tight step control is held only while it counts, wake and func record
+       less, and THD is taken over one settled period of a 30 us record. Not enough: the
+       budget is still missed (see the README and the design notes).
+     - the clean-clone CI run's time, recorded in the README

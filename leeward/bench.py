@@ -336,6 +336,19 @@ BENCHES_BY_NAME = {
 WITH_SUPPLY = ("start", "wake", "func")
 
 
+def command(argv, usage, bench):
+    """Entry of a command bench that takes no argument: run `bench` in signoff's environment."""
+    if len(argv) != 1:
+        print("usage: %s" % usage, file=sys.stderr)
+        return 2
+    try:
+        bench(*environment())
+    except (BenchError, MeasureError, KeyError, ValueError, OSError) as error:
+        print("bench failed: %s" % error, file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES_BY_NAME:
         print("usage: python3 -m leeward.bench %s" % "|".join(BENCHES_BY_NAME), file=sys.stderr)

@@ -492,16 +492,7 @@ def stab(header, netlist, folder):
 
 
 def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m leeward.stab", file=sys.stderr)
-        return 2
-    try:
-        header, netlist, folder = bench.environment()
-        stab(header, netlist, folder)
-    except (BenchError, MeasureError, KeyError, ValueError) as error:
-        print("bench failed: %s" % error, file=sys.stderr)
-        return 1
-    return 0
+    return bench.command(argv, "python3 -m leeward.stab", stab)
 
 
 if __name__ == "__main__":

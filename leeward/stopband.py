@@ -6,7 +6,6 @@ import sys
 import numpy as np
 
 from leeward import bench, measure, stab
-from leeward.bench import BenchError
 from leeward.measure import MeasureError
 
 STOPBAND = (3e6, 100e6)
@@ -93,16 +92,7 @@ def stopband(header, netlist, folder):
 
 
 def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m leeward.stopband", file=sys.stderr)
-        return 2
-    try:
-        header, netlist, folder = bench.environment()
-        stopband(header, netlist, folder)
-    except (BenchError, MeasureError, KeyError, ValueError) as error:
-        print("bench failed: %s" % error, file=sys.stderr)
-        return 1
-    return 0
+    return bench.command(argv, "python3 -m leeward.stopband", stopband)
 
 
 if __name__ == "__main__":
