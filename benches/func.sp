@@ -20,7 +20,7 @@ vsn sn tonen sin(0 -50m 25k)
 vtonen tonen cm sin(0 -25m 2.5meg)
 
 * step control
-* As in the wake bench, the counter needs 0.3 fC with 5 ns steps, held until the clock has
+* As in the wake bench, the counter needs 0.1 fC with 5 ns steps, held until the clock has
 * stopped, and chgtol then goes back to its default. The deck's own tran card is run so that
 * the option changed at the pause takes effect.
 .tran 5n 50.6u 0 5n
@@ -28,7 +28,7 @@ vtonen tonen cm sin(0 -25m 2.5meg)
 * control
 .control
 save v(outp) v(outn) v(sp) v(sn) v(ready)
-option chgtol=3e-16
+option chgtol=1e-16
 stop when time > $&counting_until
 run
 option chgtol=1e-14

@@ -19,18 +19,18 @@ vsn sn cm -50m
 * step control
 * The default chgtol (10 fC) is more than a flop's inner node holds, so the step control skipped
 * the flops' transitions and the counter miscounted. While powered down and counting the run holds
-* 0.3 fC with 5 ns steps. That kept ready on its planned clock edge at all five corners, and its
-* figures agreed with 0.1 fC and 2 ns steps at ff_hot and ss_hot (ready to 0.1 ns), while 1 fC with
-* 10 ns steps put ready 18 periods late at ff_hot. Once ready
-* has risen only the clock pin's gate switches, and chgtol goes back to its default. The run
-* pauses there to change it, and the deck's own tran card is run because an option changed
-* during a pause is not applied to a run that the tran command started.
+* 0.1 fC with 5 ns steps, the setting that the func bench has counted right with at every corner.
+* Looser settings were faster but counted wrong somewhere: 1 fC with 10 ns steps put ready 18
+* periods late at ff_hot, and 0.3 fC with 5 ns steps put it 31 periods early in func at ff_cold.
+* Once ready has risen only the clock pin's gate switches, and chgtol goes back to its default.
+* The run pauses there to change it, and the deck's own tran card is run because an option
+* changed during a pause is not applied to a run that the tran command started.
 .tran 5n 13.5u 0 5n
 
 * control
 .control
 save v(outp) v(outn) v(ready) i(vdd)
-option chgtol=3e-16
+option chgtol=1e-16
 stop when time > $&counting_until
 run
 option chgtol=1e-14
