@@ -123,9 +123,9 @@ on the RTL and on gates. At 10 MHz ``ready`` therefore comes 8.55 to 8.65 us aft
 .. image:: wake_up.png
    :width: 70%
 
-The plot shows the ``wake`` bench of the CI run at tt, with the extracted gm_cell, the routed
-sequencer's transistors and 100 mV differential at the input. The output is
-within 1% of its final value 6.68 us after ``en`` rises, and ``ready`` follows at 8.62 us.
+The plot shows the ``wake`` bench of the CI run at tt, with the extracted transconductors, the
+routed sequencer's transistors and 100 mV differential at the input. The output is within 1% of
+its final value 6.75 us after ``en`` rises, and ``ready`` follows at 8.62 us.
 
 Integration rules
 -----------------
@@ -151,10 +151,11 @@ Every row of the specification is listed with its limit and the worst figure ove
 it names. Every figure in this section comes from the clean-clone CI run (``.ci/run``, which
 calls ``make test``) of this revision at the five locked corners: tt (1.8 V, 27 C), ss_cold
 (1.71 V, -40 C, high passives), ff_hot (1.89 V, 125 C, low passives), ss_hot (1.71 V, 125 C, high
-passives) and ff_cold (1.71 V, -40 C, low passives). The one drawn block, gm_cell (one ELTP with
-its common-mode amplifier), stands as its extracted layout in both integrators in every filter
-bench. The sequencer is its routed netlist of kit cells, without wire parasitics. Every other
-block is simulated as its schematic with estimated wire loads.
+passives) and ff_cold (1.71 V, -40 C, low passives). Both drawn blocks, gm_cell (one ELTP with
+its common-mode amplifier) and the plain eltp, stand as their extracted layouts for all four
+transconductors in every filter bench, and every bench that measures the filter runs at the
+corner's own best trim code. The sequencer is its routed netlist of kit cells, without wire
+parasitics. The CMFB, bias and precharge cells are simulated as their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -167,74 +168,74 @@ block is simulated as its schematic with estimated wire loads.
      - Source
    * - THD, 300 mVpp differential at 50 kHz
      - at most -40 dBc
-     - -45.4 dBc
+     - -45.1 dBc
      - ff_cold
-     - ``thd`` bench, extracted gm_cell (-49.4 dBc at tt)
+     - ``thd`` bench, extracted transconductors (-49.1 dBc at tt)
    * - THD, stretch goal at tt
      - at most -50 dBc
-     - -49.4 dBc
+     - -49.1 dBc
      - tt
-     - ``thd`` bench, extracted gm_cell, missed
+     - ``thd`` bench, extracted transconductors, missed
    * - input-referred offset before trim, sigma of 50 samples
      - at most 4 mV
-     - 3.85 mV
+     - 3.16 mV
      - tt
-     - ``offset`` bench, extracted gm_cell (3.79 mV at ss_cold)
+     - ``offset`` bench, extracted transconductors (3.12 mV at ss_cold)
    * - corner frequency at the best trim code
      - 220 to 280 kHz
-     - 243.5 to 255.2 kHz
-     - ss_hot, ss_cold
-     - ``trim`` bench, extracted gm_cell
+     - 244.6 to 257.5 kHz
+     - ff_hot, ss_cold
+     - ``trim`` bench, extracted transconductors
    * - corner frequency at mid-scale code (untrimmed)
      - reported
-     - 194.4 to 378.1 kHz
+     - 196.1 to 380.5 kHz
      - ss_hot, ff_cold
-     - ``trim`` bench, extracted gm_cell
+     - ``trim`` bench, extracted transconductors
    * - output noise, 1 kHz to 1 MHz
      - at most 150 uVrms
-     - 124.0 uVrms
+     - 125.1 uVrms
      - tt at 125 C
-     - ``noise`` bench (.noise), extracted gm_cell (106.0 uVrms at 27 C)
+     - ``noise`` bench (.noise), extracted transconductors (110.6 uVrms at 27 C)
    * - wake-up, output within 1% of final after ``en`` rises
      - at most 10 us
-     - 6.77 us
+     - 6.86 us
      - ff_hot
-     - ``wake`` bench, extracted gm_cell and the routed sequencer's transistors
+     - ``wake`` bench, extracted transconductors and the routed sequencer's transistors
    * - supply current, active
      - at most 300 uA
-     - 196.6 uA
+     - 235.2 uA
      - tt
-     - ``wake`` bench, extracted gm_cell
+     - ``wake`` bench, extracted transconductors
    * - supply current, powered down, clock running
      - at most 1 uA
-     - 0.138 uA
+     - 0.153 uA
      - ff_hot
-     - ``wake`` bench, extracted gm_cell and the routed sequencer's transistors
+     - ``wake`` bench, extracted transconductors and the routed sequencer's transistors
    * - passband gain at 25 kHz, whole macro
      - -1 to 1 dB
      - -0.14 dB
-     - ss_cold
-     - ``func`` bench, extracted gm_cell (-0.13 dB at tt)
+     - ff_cold
+     - ``func`` bench, extracted transconductors (-0.13 dB at tt)
    * - rejection of a 2.5 MHz ripple tone
      - at least 30 dB
-     - 35.2 dB
-     - ff_cold
-     - ``func`` bench, extracted gm_cell (42.6 dB at tt)
+     - 45.2 dB
+     - ss_cold
+     - ``func`` bench, extracted transconductors (46.2 dB at tt)
    * - phase margin of both common-mode loops
      - at least 60 deg
-     - 78.1 deg
+     - 78.3 deg
      - ff_cold
      - ``stab`` bench, codes 0, 7 and best, load grounded, floating and absent
    * - bias and common-mode start-up from vss and from vdd
      - at most 2 us
-     - 1.40 us
+     - 1.65 us
      - ss_cold
-     - ``start`` bench, extracted gm_cell
+     - ``start`` bench, extracted transconductors
    * - model THD against the extracted filter
      - at most 3 dB
-     - 0.64 dB
+     - 0.96 dB
      - tt
-     - ``model`` bench, model against extracted gm_cell
+     - ``model`` bench, model against extracted transconductors
    * - failed checks of the sequencer's testbench
      - 0
      - 0 of 3780
@@ -254,7 +255,44 @@ block is simulated as its schematic with estimated wire loads.
      - at most -40 dBc
      - -45.5 dBc
      - ff_cold
-     - gm_cell configuration, extracted, DRC and LVS clean
+     - gm_cell configuration, extracted, DRC (antennas and density not run) and LVS clean
+
+The project's own rows that bear on integration:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Gm peaking of every inner loop to 20 MHz
+     - at most 1 dB
+     - 0.69 dB
+     - ff_hot
+     - ``stab`` bench, all four transconductors extracted, codes 0, 7 and best
+   * - rejection from 3 to 100 MHz
+     - at least 40 dB
+     - 48.9 dB
+     - ff_hot
+     - ``stopband`` bench, extracted transconductors
+   * - bias unit current against iref/11
+     - within 2%
+     - -0.87% to +1.33%
+     - ss_cold, ff_hot
+     - ``bias`` bench, schematic bias cell
+   * - iref pin below vdd in power-down
+     - at most 100 mV
+     - 0.0035 to 0.021 mV
+     - every corner
+     - ``bias`` bench, schematic bias cell
+   * - HD3 of eltp alone, worst of eight codes
+     - at most -40 dBc
+     - -45.5 dBc
+     - ff_cold
+     - eltp configuration, extracted, DRC (antennas and density not run) and LVS clean
 
 The output noise is an estimate from ngspice's ``.noise`` analysis of the active filter at its
 operating point. ngspice has no periodic noise analysis, and its devices make no noise in a
@@ -266,11 +304,12 @@ Linearity and dynamic range
 ---------------------------
 
 The model of errors and noise (``leeward/model.py``) takes each transconductor as a polynomial
-of degree 11 in its differential input, fitted to the DC transfer of gm_cell (extracted) and of
-the plain ELTP at the corner and its best trim code, with their input-referred noise from
+of degree 11 in its differential input, fitted to the DC transfers of the extracted gm_cell and plain eltp at the corner and its best
+trim code, with their input-referred noise from
 ``.noise`` and the node capacitances of the kit's MIM at the corner. It solves the filter's node
 equations over a coherent record of 64 periods and 65536 points. At tt it agrees with the
-extracted filter within 0.64 dB at 300 mVpp, and within 1.5 dB from 100 to 800 mVpp:
+extracted filter within 0.96 dB at 300 mVpp in the CI run, and within 1.7 dB from 100 to 800 mVpp
+in ``make linearity``:
 
 .. image:: thd_amplitude.png
    :width: 70%
@@ -295,15 +334,16 @@ extracted filter within 0.64 dB at 300 mVpp, and within 1.5 dB from 100 to 800 m
      - -36.8
      - -30.5
    * - extracted filter (dBc)
-     - -68.0
-     - -56.5
-     - -49.4
-     - -44.2
-     - -39.9
-     - -36.3
-     - -29.9
+     - -67.8
+     - -56.2
+     - -49.1
+     - -43.8
+     - -39.6
+     - -35.9
+     - -29.5
 
-Both curves come from ``make linearity`` at tt and code 3, outside CI. The model row is the
+Both curves come from ``make linearity`` at tt and code 3, run once outside CI on this revision's
+extracted transconductors. The model row is the
 ``model`` bench's own THD curve and the other row is the ``thd`` bench at each amplitude.
 
 The dynamic range is the output at the largest input that keeps THD at -40 dBc, over the
@@ -323,41 +363,41 @@ integrated output noise from 1 kHz to 1 MHz, both from the model. The table come
    * - tt
      - 3
      - -50.1 dBc
-     - -49.4 dBc
+     - -49.1 dBc
      - 512 mVpp
-     - 110.0 uVrms
-     - 64.3 dB
+     - 112.0 uVrms
+     - 64.2 dB
    * - ss_cold
      - 3
      - -46.9 dBc
-     - -46.3 dBc
+     - -46.0 dBc
      - 433 mVpp
-     - 93.2 uVrms
-     - 64.3 dB
+     - 94.7 uVrms
+     - 64.2 dB
    * - ff_hot
      - 3
      - -53.1 dBc
-     - -52.6 dBc
+     - -52.3 dBc
      - 605 mVpp
-     - 133.1 uVrms
-     - 64.1 dB
+     - 135.6 uVrms
+     - 64.0 dB
    * - ss_hot
      - 7
      - -53.9 dBc
-     - -52.8 dBc
+     - -52.5 dBc
      - 630 mVpp
-     - 116.3 uVrms
-     - 65.6 dB
+     - 118.5 uVrms
+     - 65.5 dB
    * - ff_cold
      - 0
      - -46.0 dBc
-     - -45.4 dBc
+     - -45.1 dBc
      - 412 mVpp
-     - 106.1 uVrms
-     - 62.7 dB
+     - 107.8 uVrms
+     - 62.6 dB
 
 The model's noise counts each block's noise once per transconductor, so it takes the bias noise
-as independent in all four. At tt it gives 110.0 uVrms against 106.0 uVrms from the ``noise``
+as independent in all four. At tt it gives 112.0 uVrms against 110.6 uVrms from the ``noise``
 bench on the transistors.
 
 Frequency response
@@ -371,7 +411,7 @@ corner's best code in the CI run, with all four transconductors extracted. Above
 response falls at 40 dB a decade. Near 4 MHz the feed-forward of the input through node 2's CMFB
 reference cancels part of the main path, and above 10 MHz the same path sets a floor. The
 ``stopband`` row asks for at least 40 dB of rejection against the passband at every frequency
-from 3 to 100 MHz. The CI run gives STOPBAND_WORST at worst (STOPBAND_WHERE). In the release,
+from 3 to 100 MHz. The CI run gives 48.9 dB at worst (ff_hot, at 9.4 MHz). In the release,
 before the inner loops were damped for their extracted load, the response peaked at -41.5 dB at
 7.08 MHz at tt and -38.3 dB at 6.68 MHz at ss_hot.
 
@@ -386,12 +426,36 @@ are given for integration.
      - Stopband, least from 3 to 100 MHz
      - Input common mode to differential output, least rejection
      - Supply to differential output, least rejection
-SUPPLY_TABLE
+   * - tt
+     - 49.8 dB at 11.2 MHz
+     - 36.4 dB at 1.26 MHz
+     - 39.1 dB at 0.67 MHz
+   * - ss_cold
+     - 50.3 dB at 3.0 MHz
+     - 37.5 dB at 1.26 MHz
+     - 40.1 dB at 0.67 MHz
+   * - ff_hot
+     - 48.9 dB at 9.4 MHz
+     - 35.1 dB at 1.26 MHz
+     - 38.3 dB at 0.67 MHz
+   * - ss_hot
+     - 49.5 dB at 10.0 MHz
+     - 37.6 dB at 1.26 MHz
+     - 42.0 dB at 0.50 MHz
+   * - ff_cold
+     - 49.9 dB at 12.6 MHz
+     - 35.4 dB at 1.12 MHz
+     - 35.8 dB at 0.84 MHz
 
-SUPPLY_SAMPLES
+At 2.5 MHz, where the converter's ripple sits, the rejections at tt are 46.1 dB (stopband),
+37.2 dB (common mode) and 46.5 dB (supply), and at 6.3 MHz 56.1, 46.9 and 59.6 dB. With ten
+fixed-seed mismatch samples at tt the supply figure ranges from 38.2 to 39.8 dB, always at 0.63 to
+0.75 MHz. A common-mode signal at the input reaches the differential output at -35 dB or less
+from 100 kHz to 10 MHz at every corner.
 
-The ``trim`` bench of the CI run, with the extracted gm_cell, gives the corner frequency at every
-code. Each code adds one slice of 15 to every transconductor, about 9% of 250 kHz.
+The ``trim`` bench of the CI run, with the extracted transconductors, gives the corner frequency
+at every code, as the bench prints it (two decimals). Each code adds one slice of 15 to every
+transconductor, about 9% of 250 kHz.
 
 .. list-table::
    :header-rows: 1
@@ -403,53 +467,53 @@ code. Each code adds one slice of 15 to every transconductor, about 9% of 250 kH
      - ss_hot
      - ff_cold
    * - 0
-     - 180.1
-     - 185.0
-     - 176.7
-     - 129.3
-     - **250.5**
+     - 181.13
+     - 186.63
+     - 177.32
+     - 130.27
+     - **251.98**
    * - 1
-     - 202.8
-     - 208.3
-     - 199.0
-     - 145.6
-     - 282.3
+     - 204.05
+     - 210.27
+     - 199.74
+     - 146.68
+     - 283.93
    * - 2
-     - 225.6
-     - 231.7
-     - 221.2
-     - 161.8
-     - 314.1
+     - 227.10
+     - 233.86
+     - 222.18
+     - 163.12
+     - 316.17
    * - 3
-     - **248.5**
-     - **255.2**
-     - **243.5**
-     - 178.2
-     - 345.8
+     - **250.23**
+     - **257.46**
+     - **244.58**
+     - 179.63
+     - 348.08
    * - 4
-     - 271.3
-     - 278.7
-     - 266.2
-     - 194.5
-     - 378.1
+     - 273.22
+     - 281.41
+     - 267.38
+     - 196.10
+     - 380.49
    * - 5
-     - 294.3
-     - 302.2
-     - 288.5
-     - 210.9
-     - 410.0
+     - 296.44
+     - 304.90
+     - 289.81
+     - 212.65
+     - 412.65
    * - 6
-     - 317.5
-     - 325.7
-     - 311.1
-     - 227.2
-     - 442.4
+     - 319.58
+     - 328.66
+     - 312.62
+     - 229.07
+     - 445.32
    * - 7
-     - 340.3
-     - 349.4
-     - 333.9
-     - **243.5**
-     - 474.8
+     - 342.63
+     - 352.51
+     - 335.46
+     - **245.55**
+     - 477.56
 
 Corner frequency in kHz; the best code at each corner is in bold.
 

@@ -470,7 +470,7 @@ antenna nets of the last check. KLayout's DRC of the flow's GDS is not run.
      - 0.285 ns
      - 0
 
-In the CI run the ``flow`` bench printed slack_slow_ns = 0.5639, slack_fast_ns = 0.1677 and
+In the first release's CI run the ``flow`` bench printed slack_slow_ns = 0.5639, slack_fast_ns = 0.1677 and
 violations = 0. The whole flow, both blocks and the four timing runs, took 78 s and 128 s of CPU
 time there, and it runs once more in ``make`` for the wake netlist.
 
@@ -479,7 +479,7 @@ time there, and it runs once more in ``make`` for the wake netlist.
 with every placed cell, in ``scripts/gates_to_spice.py``. Tap and fill cells hold no device and
 are left out. A decap cell would be kept, because it leaks, but the flow placed none. The header
 pfet and the 0.8 pF MIM on vdd_sw stay in ``leeward_gm.spice``. The ``wake`` bench on this
-netlist gave, in the CI run:
+netlist gave, in the first release's CI run:
 
 .. list-table::
    :header-rows: 1
@@ -790,8 +790,8 @@ common-mode loops, and any correlation between the four transconductors' noise (
 feeds all four, and each block's sweep counts its noise once). The model's fc therefore comes
 out 1 to 2% above the transistors' at the same code.
 
-At tt (``signoff sim signoff/leeward_gm.toml model --corner tt``, extracted gm_cell) the model
-gives -50.06 dBc at 300 mVpp against -49.42 dBc from the extracted filter, a difference of
+At tt in the first release (``signoff sim signoff/leeward_gm.toml model --corner tt``, extracted
+gm_cell, schematic eltp) the model gave -50.06 dBc at 300 mVpp against -49.42 dBc from the extracted filter, a difference of
 0.64 dB against the 3 dB limit. The fit gave gm 20.16 uS per side and HD3 -49.66 dBc for
 gm_cell, and 20.15 uS and -49.67 dBc for eltp. ``make linearity`` then ran the thd bench on
 the extracted filter at seven amplitudes, at code 3:
@@ -828,7 +828,13 @@ The model stays 0.5 to 0.8 dB below the transistors from 200 to 800 mVpp and 1.5
 100 mVpp, where the transistors' own floor starts to show. The whole bench takes about 1 minute
 50 seconds at tt on one core.
 
-In the CI run the ``model`` bench gave, at each corner's best code:
+With the repaired and drawn transconductors of this revision (both extracted, and THD over one
+period of a 30 us record), ``make linearity`` gave -67.81, -56.24, -49.10, -43.83, -39.56, -35.88
+and -29.54 dBc for the extracted filter at the same amplitudes, while the model's curve stayed
+within 0.01 dB of the table. The model is now 0.9 to 1.7 dB below the transistors, and 0.96 dB at
+300 mVpp in the CI run. The cause of the larger gap was not looked into.
+
+In the first release's CI run the ``model`` bench gave, at each corner's best code:
 
 .. list-table::
    :header-rows: 1
@@ -984,6 +990,43 @@ the precharge release, for a gain that no row asks for.
 differential output. With the release's cells it read 24.3 dB at 6.31 MHz at ss_hot. After the
 repair its worst point lies between 0.6 and 0.8 MHz, where the heavier damping slows the mirror
 loop. The datasheet gives the figures, and no row limits them.
+
+CI time
+-------
+
+The plan allows 25 minutes and 1.5 CPU hours for the whole ``.ci/run`` on 8 cores, with no
+ngspice run over 5 minutes. The release took 31 to 35 minutes and about 3.2 CPU hours. This
+revision does not meet the budget. Its first clean-clone run took 34.5 minutes and 3.33 CPU hours
+(user and system time of ``.ci/run``), and failed on a miscount described below. The second,
+with the counter back at 0.1 fC, passed in 44.1 minutes and 4.18 CPU hours, while ``make
+crossings`` and ``make linearity`` ran on the same machine at the lowest priority, so both of its
+figures read high.
+
+The wake and func transients are still the largest part. Each takes about 10 to 14 CPU minutes
+per corner (``signoff sim`` runs at ff_hot, ss_hot and ff_cold), so both are over the 5 minute
+limit of one run at every corner. What was cut:
+
+- wake records 13.5 us instead of 19 us (en at 2.5 us instead of 5 us), and func 50.6 us instead
+  of 54 us (en at 0.5 us, the 25 kHz window from 10 us after en).
+- Both hold the counter's 0.1 fC only until the counter has finished, then go back to the default
+  chgtol. In the wake run that took the points per clock period after ready from 50 to 33.
+- thd takes its THD over one settled period of a 30 us record instead of two periods of a
+  60 us record. At tt this gave -49.097 dBc against -49.095 dBc, for 75 s of CPU against 122 s.
+  The thd deck also runs in the model bench, the ten mismatch samples and the damping fault.
+- The trim search runs all eight codes in one ngspice run (about 5 s instead of 16 s).
+
+What was tried and did not hold: the counter at 1 fC with 10 ns steps (ready 18 periods late at
+ff_hot), at 0.3 fC with 5 ns steps (about 25% faster in wake, where it counted right at all five
+corners, but it put ready 31 periods early in func at ff_cold in the first clean-clone run), and
+Gear integration at 1 fC (slower than the trapezoidal rule). The benches now fail when ready is
+off its planned clock edge, which is how the func miscount was caught.
+
+Even with wake and func free, the rest of CI comes to about 1.6 CPU hours: the offset row's
+100 samples (about 8 s each with their code search), the thd deck in its ten mismatch samples,
+the model bench at five corners and again under its fault, the stab bench (about 100 s per
+corner), the stopband bench with its ten supply samples, and the build and tests. Meeting the
+budget needs both a cheaper way to simulate the 85 counted clock cycles with the sequencer's
+transistors in the run, and fewer or cheaper sample runs. Neither was found in this revision.
 
 Rows not met
 ------------

@@ -131,7 +131,7 @@ the stack headroom, noise, offset and loop margins from those figures. Its findi
      - serious
      - Mirror PMOS sized for the top code at ss_hot (T-2), and the CMFB tails sit on the slice
        lines, so its correction range follows the branch current.
-     - ``thd`` and ``func`` at ss_hot (-52.8 dBc and -0.13 dB in the CI run), the code sweep
+     - ``thd`` and ``func`` at ss_hot (-52.8 dBc and -0.13 dB in the first release's CI run), the code sweep
        at every corner and the crossings table (design notes)
    * - DR-11
      - Code 7 reaches only 204.7 kHz at ss_hot and 210.8 kHz at ff with high passives, and code 0
@@ -139,19 +139,19 @@ the stack headroom, noise, offset and loop margins from those figures. Its findi
      - serious
      - Trim by switching whole slices (8 fixed, 1, 2 and 4 switched), with the switched slices
        weighted so that code 0 suits ff_cold and code 7 suits ss_hot.
-     - ``trim`` at the five corners, 243.5 to 255.2 kHz at the best code in the CI run
+     - ``trim`` at the five corners, 243.5 to 255.2 kHz at the best code in the first release's CI run
    * - DR-12
      - THD is -36.2 dBc at code 0 at ff and ss at -40 C with low passives, because the overdrive
        fell with the tail current.
      - serious
      - Every slice that is on runs at the unit current, so the overdrive no longer depends on
        the code.
-     - ``thd`` at ff_cold (-45.4 dBc in the CI run), the code sweep
+     - ``thd`` at ff_cold (-45.4 dBc in the first release's CI run), the code sweep
    * - DR-13
      - At 125 C the NMOS copy devices of the balanced outputs lead the noise.
      - moderate
      - Longer copy devices at a moderately higher overdrive, limited by T-3.
-     - ``noise`` at 125 C with its largest contributors (124.0 uVrms in the CI run)
+     - ``noise`` at 125 C with its largest contributors (124.0 uVrms in the first release's CI run)
    * - DR-14
      - The gm_cell bench ran its tails at a fixed 2.2 uA, never at a corner's trimmed current.
      - moderate
@@ -194,7 +194,7 @@ the stack headroom, noise, offset and loop margins from those figures. Its findi
        at the ss_hot peak, because the tail's Vdsat roughly doubles from -40 C to 125 C.
      - serious
      - Tail units of W/L 6.75 (13.5/2), about 69 mV of Vdsat at ss_hot.
-     - ``gm_cell`` bench stack margin at ss_hot (87.5 mV in the CI run)
+     - ``gm_cell`` bench stack margin at ss_hot (87.5 mV in the first release's CI run)
    * - T-2
      - The planned PMOS rule checked Vsd - Vsdsat, which always passes. The mirror gate must stay
        above the follower sink's headroom, and a 6/10 device puts it at 0.001 V at ss_cold.
@@ -202,7 +202,7 @@ the stack headroom, noise, offset and loop margins from those figures. Its findi
      - Mirror PMOS with W/L of about 2.4 or more, gate at least 0.15 V at the top-code peak
        current at ss_cold and ss_hot; the same rule for the CMFB's mirrors.
      - ``gm_cell`` bench mirror figures (lowest gate 262 mV at ss_cold, margin 290 mV at
-       ss_hot in the CI run)
+       ss_hot in the first release's CI run)
    * - T-3
      - A 2/16 NMOS copy diode puts the PMOS copy that feeds it in triode at ss_hot and code 7.
      - serious
@@ -213,14 +213,14 @@ the stack headroom, noise, offset and loop margins from those figures. Its findi
        131 uVrms at 125 C, not 105 to 110 uVrms.
      - moderate
      - Budget corrected. The PMOS mirror is kept no larger in gm than T-2 needs.
-     - ``noise`` at 125 C (124.0 uVrms in the CI run)
+     - ``noise`` at 125 C (124.0 uVrms in the first release's CI run)
    * - T-5
      - The planned finger gives 3.48 uS, not 3.7 uS, and the corner spread may reach 2.1 times, so
        ss_hot could land near -11% at code 7.
      - moderate
      - Unit sized from a simulated Gm with the real tails, and the switched slices weighted by a
        factor chosen from the five corners' Gm.
-     - ``trim`` at ss_hot and ff_cold (243.5 kHz at code 7 and 250.5 kHz at code 0 in the CI run)
+     - ``trim`` at ss_hot and ff_cold (243.5 kHz at code 7 and 250.5 kHz at code 0 in the first release's CI run)
    * - T-6
      - Doubling the CMFB's authority doubles its unity-gain frequency, and a floating load doubles
        it again on node 2, so a loop centred at 70 deg could fall to 54 deg.
@@ -228,7 +228,7 @@ the stack headroom, noise, offset and loop margins from those figures. Its findi
      - The CMFB's 70 deg design point is taken at code 7, the fastest corner and the load
        floating.
      - ``stab`` at every corner, codes 0, 7 and best, three load cases (at least 78.1 deg in
-       the CI run)
+       the first release's CI run)
 
 Review of the revised sequencer
 -------------------------------
@@ -347,7 +347,7 @@ reviewed again, because they change sizes and layout but not the architecture.
        loads come from the extraction, and eltp is drawn and extracted too.
      - ``inner_peaking`` row (``stab`` bench, at most 1 dB to 20 MHz, every transconductor,
        codes 0, 7 and best, every corner) and ``stopband`` row (``stopband`` bench, at least
-       40 dB from 3 to 100 MHz), both on the extracted cells in the CI run
+       40 dB from 3 to 100 MHz), both on the extracted cells in this revision's CI run
    * - DR-23
      - Node 2's CMFB reference feeds the input forward to the output. The path cancels the main
        one near 4 MHz and sets a floor near -52 dB above 10 MHz.

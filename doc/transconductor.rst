@@ -308,6 +308,35 @@ LVS drops them as shorted devices.
      - 4459 fF
      - 3115 fF
 
+HD3 at 300 mVpp, worst over the eight codes, from the ``gm_cell_hd3`` and ``eltp_hd3`` benches of
+the clean-clone CI run on the extracted cells, with the bias cell's reference stack and line
+switches built from kit devices in the deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gm_cell
+     - eltp
+   * - tt
+     - -49.50 dBc
+     - -49.50 dBc
+   * - ss_cold
+     - -46.15 dBc
+     - -46.15 dBc
+   * - ff_hot
+     - -52.71 dBc
+     - -52.71 dBc
+   * - ss_hot
+     - -53.47 dBc
+     - -53.47 dBc
+   * - ff_cold
+     - -45.53 dBc
+     - -45.53 dBc
+
+The two cells agree within 0.01 dB, so the CMFB and its wiring do not add distortion of their own,
+and the worst corner (ff_cold) keeps 5.5 dB of margin to the -40 dBc row.
+
 signoff's DRC runs the kit's KLayout deck (front end, back end and off-grid) and Magic's full
 rules. Neither checks antennas, and the density rules are not run, because neither cell is a
 finished tile. Both belong to the drawn macro.
