@@ -563,8 +563,10 @@ Trim-code sweep
 
 ``make sweep`` runs the ``thd`` bench at every trim code and corner, with the extracted gm_cell
 in both integrators, and records the THD and the largest excursion of the output common mode
-from the input common mode over the measured window. The table below is from that run. No code
-at any corner comes near -30 dBc or 100 mV, so the sweep lists no miss.
+from the input common mode over the measured window. The table below is from that run on the
+first release (extracted gm_cell, schematic eltp), and the sweep was not rerun on the repaired
+cells of this revision. No code at any corner comes near -30 dBc or 100 mV, so the sweep lists
+no miss.
 
 .. list-table::
    :header-rows: 1
@@ -634,9 +636,21 @@ Crossings
 
 ``make crossings`` runs the shortest bench of each block once at the crossings of the
 specification's ranges that the five locked corners leave out (``crossings/leeward_gm.toml``
-adds them to the locked ones), with the extracted gm_cell in both integrators and no mismatch.
-The table below is from that run. Every row that these benches hold is met at every crossing,
-leaving out the stretch row, which asks for -50 dBc at tt only.
+adds them to the locked ones), with no mismatch. On the repaired cells of this revision, with
+gm_cell and eltp both extracted, it now also runs the ``stab`` bench for the inner loops. The
+table below is from that run, made once outside CI.
+
+CROSSING_TABLE
+
+Every row that these benches hold is met at every crossing but one. At ss, 1.71 V, 125 C with
+low passives the bias cell's unit current is 2.31% above iref/11, against the 2% of the
+``bias_unit_current`` row. The bias cell is unchanged from the release, which gave 0.926 uA
+there, and the row is new in this revision. It was not mended, and the case is listed in
+``signoff/pending``. The stretch row asks for -50 dBc at tt only and is left out. The run shared
+the machine with a clean-clone CI run at the lowest priority, and its ``wake`` run at tt and
+125 C hit signoff's 30 minute limit, so that one run was repeated alone.
+
+The tables below are the first release's, with the extracted gm_cell and the schematic eltp.
 
 .. list-table::
    :header-rows: 1
@@ -770,7 +784,7 @@ Model of errors and noise
 
 The ``model`` bench fits the model in the same run as the transistors it is compared with. At the
 corner it first finds the best trim code with the trim bench's search. It then sweeps gm_cell
-(the extracted layout) and the plain eltp (schematic) on their own at that code, each with the
+(the extracted layout) and the plain eltp (extracted too since this revision) on their own at that code, each with the
 bias cell and its outputs held at 0.9 V, over +-0.6 V differential in 5 mV steps, and runs
 ``.noise`` on the same fixture from 1 kHz to 1 MHz. The node capacitances come from the MIM sizes
 in ``netlist/`` and the load in the core fixture, each simulated as the kit's cap_mim_m3_1 at the

@@ -121,7 +121,13 @@ first synchroniser stage in place of the second passes the logic bench, because 
 in reset, with its ready low, whenever only that stage is high. That case is kept as a listed miss
 (an expected failure in `tests/test_logic.py`) that does not fail CI.
 
-CROSSINGS_PARAGRAPH
+The crossings of the specification's ranges that the locked corners leave out (tt at 125 C, sf
+and fs at -40 C, ff at 125 C and 1.71 V, and passives against transistors) were run once outside
+CI on the repaired cells (`make crossings`), with each block's shortest bench and the stab bench.
+Every row held there but one: at ss, 1.71 V, 125 C with low passives the bias cell's unit current
+is 2.31% above iref/11, over its own row's 2%. That case is listed in `signoff/pending`, and the
+design notes keep the table. The sweep of every trim code at every corner (`make sweep`) was not
+rerun on the repaired cells, and its table in the design notes is the first release's.
 
 ## Building and testing
 
