@@ -640,7 +640,81 @@ adds them to the locked ones), with no mismatch. On the repaired cells of this r
 gm_cell and eltp both extracted, it now also runs the ``stab`` bench for the inner loops. The
 table below is from that run, made once outside CI.
 
-CROSSING_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - gm_cell HD3, stack margin
+     - bias unit error, settling
+     - trim: fc (code)
+     - thd (CM shift)
+     - stab: phase margin, inner peaking
+     - start
+     - wake: settle, ready, idd_off, idd_active
+   * - tt, 1.8 V, 125 C
+     - -53.3 dBc, 112.3 mV
+     - +0.37%, 0.42 us
+     - 247.4 kHz (5)
+     - -52.7 dBc (10 mV)
+     - 80.0 deg, 0.53 dB
+     - 1.35 us
+     - 6.78 us, 8.62 us, 0.111 uA, 267 uA
+   * - sf, 1.71 V, -40 C
+     - -46.0 dBc, 139.5 mV
+     - +0.04%, 0.37 us
+     - 245.6 kHz (1)
+     - -45.3 dBc (7 mV)
+     - 79.3 deg, 0.47 dB
+     - 1.33 us
+     - 6.87 us, 8.62 us, 0.001 uA, 203 uA
+   * - fs, 1.71 V, -40 C
+     - -46.0 dBc, 90.8 mV
+     - +0.06%, 0.52 us
+     - 241.1 kHz (1)
+     - -45.0 dBc (8 mV)
+     - 79.3 deg, 0.44 dB
+     - 1.45 us
+     - 6.89 us, 8.62 us, 0.001 uA, 202 uA
+   * - ff, 1.71 V, 125 C, low passives
+     - -52.8 dBc, 134.7 mV
+     - +1.38%, 0.51 us
+     - 244.3 kHz (3)
+     - -52.2 dBc (8 mV)
+     - 79.1 deg, 0.62 dB
+     - 1.21 us
+     - 6.86 us, 8.62 us, 0.148 uA, 238 uA
+   * - ff, 1.89 V, 125 C, high passives
+     - -52.6 dBc, 137.9 mV
+     - -0.86%, 0.40 us
+     - 245.9 kHz (6)
+     - -51.9 dBc (10 mV)
+     - 81.1 deg, 0.50 dB
+     - 1.48 us
+     - 6.81 us, 8.62 us, 0.153 uA, 282 uA
+   * - ss, 1.71 V, -40 C, low passives
+     - -46.6 dBc, 91.3 mV
+     - +1.20%, 0.48 us
+     - 236.8 kHz (0)
+     - -45.5 dBc (7 mV)
+     - 77.8 deg, 0.52 dB
+     - 1.33 us
+     - 7.01 us, 8.62 us, 0.001 uA, 188 uA
+   * - ss, 1.71 V, 125 C, low passives
+     - -54.0 dBc, 84.7 mV
+     - +2.31%, 0.59 us
+     - 249.2 kHz (4)
+     - -53.1 dBc (11 mV)
+     - 78.6 deg, 0.60 dB
+     - 1.25 us
+     - 6.74 us, 8.62 us, 0.097 uA, 254 uA
+   * - ff, 1.71 V, -40 C, high passives
+     - -45.4 dBc, 138.4 mV
+     - -0.89%, 0.42 us
+     - 248.7 kHz (2)
+     - -44.8 dBc (6 mV)
+     - 80.5 deg, 0.54 dB
+     - 1.51 us
+     - 6.80 us, 8.62 us, 0.001 uA, 217 uA
 
 Every row that these benches hold is met at every crossing but one. At ss, 1.71 V, 125 C with
 low passives the bias cell's unit current is 2.31% above iref/11, against the 2% of the

@@ -112,8 +112,8 @@ and the density rules are not run, because the cells are not finished tiles.
 Four planted faults are caught in the CI run. A patch that feeds the second integrator's damping
 transconductor with the output pins in the wrong order fails the thd row. A patch that draws the
 plain eltp's fixed M2 fingers 11 um long instead of 12 um, in its layout and its schematic, moves
-the model's systematic offset to 7.4 mV (at tt, in a `signoff sim` run on a patched copy) and fails
-its row. A patch to the layout script that puts the ELTP's M4 fingers on the wrong tail fails LVS,
+the model's systematic offset to 6.3 to 8.8 mV over the five corners (7.4 mV at tt, in the CI run's
+faults check) and fails its row. A patch to the layout script that puts the ELTP's M4 fingers on the wrong tail fails LVS,
 and a patch that compares the sequencer's count one edge late fails the logic bench. Two more RTL
 patches are applied by the logic tests only. Taking ready from the core without its isolation
 gate makes the reset check report unknown outputs. Driving the ready isolation gate from the
